@@ -1,0 +1,29 @@
+* DDCC Y1 to X follower with 4 pF on X: supply, branch points, bandwidth and phase
+Vdd vdd 0 {vdd}
+Vcm cm 0 0.7
+Ib ibias 0 {ibias}
+Vy1 y1 0 dc 0.7 ac 1
+Xdut vdd 0 ibias y1 cm cm x z {cell}
+Cl x xl 4p
+Vl xl cm 0
+Vz z cm 0
+
+.control
+op
+let idd_ua = -i(vdd)*1e6
+let x_offset_mv = (v(x)-v(cm))*1000
+let z_error_ua = -i(vz)*1e6
+print idd_ua x_offset_mv z_error_ua
+print v(xdut.a) v(xdut.b) v(xdut.ta) v(xdut.tb) v(xdut.xc) v(xdut.xp) v(xdut.vnc) v(xdut.vpc) v(ibias)
+ac dec 50 1e4 2e9
+let phase = 180/pi*cph(v(x))
+meas ac bw_hz when vdb(x)=-3.0103
+meas ac peak_db max vdb(x)
+meas ac beta_phase_tt_deg find phase at=4e6
+meas ac beta_phase_ss_deg find phase at=5.4e6
+let alpha = i(vz)/i(vl)
+let alpha_phase = 180/pi*cph(alpha)
+meas ac alpha_phase_tt_deg find alpha_phase at=4e6
+meas ac alpha_phase_ss_deg find alpha_phase at=5.4e6
+.endc
+.end

@@ -1,0 +1,24 @@
+* DDCC loop gain with 4 pF on X, the feedback gate opened at XF
+Vdd vdd 0 {vdd}
+Vcm cm 0 0.7
+Ib ibias 0 {ibias}
+Xdut vdd 0 ibias cm cm cm x z xf {cell}
+{load}
+Vz z cm 0
+* DC closed through the inductor, AC opened by it
+Lb x xf 1e6
+Cb xf xt 1
+Vt xt 0 dc 0 ac 1
+
+.control
+ac dec 50 1e4 2e9
+let gain = -v(x)/v(xf)
+let gain_db = db(gain)
+let gain_phase = 180/pi*cph(gain)
+meas ac loop_dc_db find gain_db at=1e4
+meas ac crossover_hz when gain_db=0
+meas ac crossover_phase find gain_phase at=crossover_hz
+let phase_margin_deg = 180 + crossover_phase
+print phase_margin_deg
+.endc
+.end

@@ -1,0 +1,1 @@
+"""levbiquadlib: typed layout primitives for sky130A and the DDCC biquad."""

@@ -1,0 +1,63 @@
+"""Command line: python -m levbiquadlib views | ddcc-report."""
+
+from __future__ import annotations
+
+import argparse
+import os
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+
+from .units import QuantityError
+
+CELLS = (("ddcc", "plus"), ("ddcc_minus", "minus"))
+
+
+def views(out: Path, commit: bool) -> None:
+    from .blocks.ddcc import cell, size
+
+    sizing = size()
+    for kind in ("gds", "spice", "lef"):
+        (out / kind).mkdir(parents=True, exist_ok=True)
+    for name, variant in CELLS:
+        block = cell(name, variant, sizing)
+        with tempfile.TemporaryDirectory(dir=out) as staging:
+            written = block.write(staging)
+            for suffix, path in written.items():
+                os.replace(path, out / suffix.lstrip(".") / path.name)
+        print(f"{name}: {out}/gds/{name}.gds, spice, lef", file=sys.stderr)
+        if commit:
+            shutil.copy(out / "spice" / f"{name}.spice", Path("netlists") / f"{name}.spice")
+            shutil.copy(out / "lef" / f"{name}.lef", Path("lef") / f"{name}.lef")
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m levbiquadlib")
+    commands = parser.add_subparsers(dest="command", required=True)
+    view = commands.add_parser("views", help="write the GDS, SPICE and LEF of every cell")
+    view.add_argument("-o", "--out", default="build", type=Path)
+    view.add_argument("--commit", action="store_true", help="also refresh netlists/ and lef/")
+    report = commands.add_parser("ddcc-report", help="size the DDCC and simulate the sizing figures")
+    report.add_argument("-o", "--out", type=Path, help="write the report here as well")
+    report.add_argument("--corners", default="tt,ss,ff")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "views":
+            views(args.out, args.commit)
+        elif args.command == "ddcc-report":
+            from .blocks.ddcc_report import report as make_report
+            text = make_report(args.corners.split(","))
+            print(text)
+            if args.out:
+                temporary = args.out.with_suffix(".tmp")
+                temporary.write_text(text)
+                os.replace(temporary, args.out)
+    except QuantityError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
