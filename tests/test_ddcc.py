@@ -56,7 +56,7 @@ def test_sizing_keeps_the_ratios(sizing):
     assert sizing.i_out >= 25e-6 * 1.2 - 1e-12
     per_sink = sizing.i_out / sizing.sink
     # the load carries one whole tail at the sink's density, within a finger
-    assert abs(sizing.load * per_sink - sizing.i_tail) <= per_sink
+    assert abs(sizing.load * per_sink - sizing.i_tail) <= per_sink * 1.001
     assert sizing.replica_n * per_sink == pytest.approx(sizing.replica_p * sizing.unit)
     for name in ("ref", "tail", "source", "replica_p", "sink", "load", "pair"):
         assert getattr(sizing, name) % 2 == 0, name

@@ -240,15 +240,21 @@ def size(budget: Budget = Budget(), tables: Tables | None = None, *, gm_id_pair:
     wn, ln = 0.5, 0.35
     sink_point = tables.lookup(NFET, wn, ln, gm_id_sink)
     per_sink_finger = sink_point["id_per_w"] * wn
-    sink = _even(i_out / per_sink_finger)
-    per_sink_finger = i_out / sink
-    tail = max(2, 2 * int(tail_current / unit / 2))
-    if tail * unit > tail_current * 1.001 or tail < 4:
-        raise QuantityError("supply", f"{usable * 1e6:.0f} uA leaves {tail_current * 1e6:.1f} uA a tail, too little for the pairs")
-    # both pairs' halves meet in the load, so it carries one whole tail
-    load = _even(tail * unit / per_sink_finger)
+    # the replica takes two sink fingers, so the sink count must make its PMOS side whole units
     replica_n = 2
-    replica_p = _even(replica_n * per_sink_finger / unit)
+    wanted = i_out / per_sink_finger
+    choices = [n for n in range(2, 4 * source, 2)
+               if (replica_n * source) % n == 0 and (replica_n * source // n) % 2 == 0]
+    sink = min(choices, key=lambda n: (abs(math.log(n / wanted)), n))
+    per_sink_finger = i_out / sink
+    replica_p = replica_n * source // sink
+    tail = max(2, 2 * int(tail_current / unit / 2))
+    if tail < 4:
+        raise QuantityError("supply", f"{usable * 1e6:.0f} uA leaves {tail_current * 1e6:.1f} uA a tail, "
+                                      "too little for the pairs")
+    # both pairs' halves meet in the load, so it carries one whole tail; the
+    # tails sit at a larger Vsd than the reference and run a little hot, so round up
+    load = 2 * math.ceil(tail * unit / per_sink_finger / 2)
 
     # input pairs, weak inversion for headroom at the top of the range
     win, lin = 2.0, 0.35

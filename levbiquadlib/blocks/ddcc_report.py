@@ -174,7 +174,9 @@ def report(corners=("tt", "ss", "ff"), budget: Budget = Budget()) -> str:
     write("DDCC2 drives R4 = 10 kOhm and no capacitor at half bias (loop gain and phase margin):")
     for corner, results in rows:
         figures = results["ddcc at half bias"]
-        write(f"  {corner}: loop gain {figures['loop_dc_10k_db']:.1f} dB, phase margin {figures['phase_margin_10k_deg']:.1f} deg")
+        gain = 10 ** (figures['loop_dc_10k_db'] / 20)
+        write(f"  {corner}: loop gain {figures['loop_dc_10k_db']:.1f} dB (beta about {gain / (1 + gain):.2f}), "
+              f"phase margin {figures['phase_margin_10k_deg']:.1f} deg")
     write("")
 
     write("Phase budget of the notch (row 5), from the DDCC lags alone:")
@@ -187,4 +189,7 @@ def report(corners=("tt", "ss", "ff"), budget: Budget = Budget()) -> str:
         total = 2 * beta + alpha_plus + alpha_minus
         write(f"  {corner}: lag alone (alpha1, alpha3, beta12, beta31) {total:.1f} deg at f0, notch about "
               f"{-20 * math.log10(math.radians(total)):.1f} dB at Q = 1 against the 25 dB of row 5 (3 deg)")
+    write("")
+    write("The lag is what the 300 uA buys: the followers reach about 60 to 75 MHz where the notch alone,")
+    write("judged by lag, wants about 240 MHz. Rows 2 and 5 must be won with the knobs that cost no current.")
     return "\n".join(out) + "\n"

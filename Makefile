@@ -1,0 +1,42 @@
+# levbiquadlib: views, sign-off and the DDCC's own runs
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+CONFIG = signoff/biquad.toml
+CORNERS = tt ss ff
+
+.PHONY: views netlists drc lvs pex signoff test sizing alpha gmid clean
+
+views:
+	$(PYTHON) -m levbiquadlib views -o build
+
+# refresh the committed SPICE and LEF after a change to the cells
+netlists:
+	$(PYTHON) -m levbiquadlib views -o build --commit
+
+drc: views
+	signoff run $(CONFIG) --only drc
+
+lvs: views
+	signoff run $(CONFIG) --only lvs
+
+pex: views
+	signoff run $(CONFIG) --only pex
+
+signoff: views
+	signoff run $(CONFIG)
+
+test:
+	$(PYTHON) -m pytest -q
+
+# sizing report of the DDCC, schematic level, at the three corners
+sizing:
+	$(PYTHON) -m levbiquadlib ddcc-report -o doc/ddcc_sizing.txt
+
+# Z+ and Z- current transfer over +-25 uA on the extracted cells
+alpha: views
+	@for corner in $(CORNERS); do signoff sim $(CONFIG) ddcc_alpha --corner $$corner || exit 1; done
+
+gmid:
+	$(PYTHON) -m levbiquadlib.gmid
+
+clean:
+	rm -rf build
