@@ -55,8 +55,10 @@ made them. "Not covered yet" means no test or run answers the finding so far.
      - high
      - ddcc_minus feeds a half-size copy of the X sink against a full source
        into a cascoded NMOS diode, whose 1:2 mirror sinks bias plus signal at
-       Z against a matched source. Over +-25 uA the chord alpha of Z- stays
-       within 0.973 to 0.995 (end to end 0.988) at ss.
+       Z against a matched source. On the extracted cells, over +-25 uA in
+       12.5 uA steps, the chord alpha of Z- stays within 0.977 and 0.997 at
+       every corner (end to end 0.990 at ss), and that of Z+ within 0.998
+       and 0.999.
      - benches/ddcc_alpha.sp on the extracted cells (``make alpha``, run by CI
        at tt, ss and ff). Full characterisation is not covered yet.
    * - DR-6 Inner swing and headroom

@@ -116,7 +116,8 @@ def test_sizing_figures_against_a_second_estimate(sizing, tmp_path):
     """Each kind of figure of the sizing report against the hand estimate or a second simulation, at tt."""
     budget = Budget()
     estimate = ddcc_report.hand(sizing, budget, Tables())
-    results = ddcc_report.simulate(sizing, "tt", tmp_path)["ddcc"]
+    runs = ddcc_report.simulate(sizing, "tt", tmp_path)
+    results = runs["ddcc"]
 
     # supply: simulated Idd against the sum of the mirror ratios
     assert results["idd_ua"] == pytest.approx(sizing.supply("plus") * 1e6, rel=0.15)
@@ -133,3 +134,24 @@ def test_sizing_figures_against_a_second_estimate(sizing, tmp_path):
     # alpha's lag: the X branch's own conductance against 4 pF, with r_x taken as r_z
     hand_alpha = -math.degrees(math.atan(1 / (2 * math.pi * 4e6 * 4e-12 * results["rz_mid_ohm"])))
     assert 0.7 < results["alpha_phase_tt_deg"] / hand_alpha < 1.4
+    # DDCC2 at half bias into 10 kOhm: loop gain against the hand product of the stage gains
+    assert abs(runs["ddcc at half bias"]["loop_dc_10k_db"] - estimate["loop_dc_10k_half_db"]) < 3
+    # X offset: the follower's operating point against a second run with X loaded by 10 kOhm to mid-rail
+    loaded = spice.run(OFFSET_DECK, [str(tmp_path / "ddcc.spice")], "tt", workdir=str(tmp_path))
+    assert results["x_offset_mv"] == pytest.approx(loaded["x_offset_mv"], abs=0.2)
+
+
+OFFSET_DECK = """* X offset with X loaded by 10 kOhm to mid-rail
+Vdd vdd 0 {vdd}
+Vcm cm 0 0.7
+Ib ibias 0 1.5u
+Xdut vdd 0 ibias cm cm cm x z ddcc
+Rl x cm 10k
+Vz z cm 0
+.control
+op
+let x_offset_mv = (v(x) - v(cm))*1000
+print x_offset_mv
+.endc
+.end
+"""

@@ -18,7 +18,6 @@ print v(xdut.a) v(xdut.b) v(xdut.ta) v(xdut.tb) v(xdut.xc) v(xdut.xp) v(xdut.vnc
 ac dec 50 1e4 2e9
 let phase = 180/pi*cph(v(x))
 meas ac bw_hz when vdb(x)=-3.0103
-meas ac peak_db max vdb(x)
 meas ac beta_phase_tt_deg find phase at=4e6
 meas ac beta_phase_ss_deg find phase at=5.4e6
 let alpha = i(vz)/i(vl)

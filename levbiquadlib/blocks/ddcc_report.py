@@ -46,7 +46,11 @@ def hand(sizing: Sizing, budget: Budget, tables: Tables) -> dict[str, float]:
     ro_p = 1 / (main_p["gds_id"] * sizing.i_out)
     side_n = cas_n["gm_id"] / cas_n["gds_id"] * ro_n
     side_p = cas_p["gm_id"] / cas_p["gds_id"] * ro_p
+    # DDCC2 at half bias into 10 kOhm: both gm halve and the replica's 1/gm doubles
+    replica = r_a - notes["triode"]
+    gain_10k = (gm_pair / 2) * (notes["triode"] + 2 * replica) / 2 * (gm_sink / 2) * 10e3
     return {
+        "loop_dc_10k_half_db": 20 * math.log10(gain_10k),
         "crossover_hz": crossover / (2 * math.pi),
         "pole_a_hz": pole_a / (2 * math.pi),
         "phase_margin_deg": margin,
@@ -141,7 +145,7 @@ def report(corners=("tt", "ss", "ff"), budget: Budget = Budget()) -> str:
 
     write("ngspice on the schematic, every Y at 0.7 V (Z held at 0.7 V, 4 pF on X unless noted):")
     header = (f"  {'corner':6s} {'cell':18s} {'Idd uA':>7s} {'PM deg':>7s} {'fc MHz':>7s} {'BW MHz':>7s} "
-              f"{'peak dB':>7s} {'beta@f0':>8s} {'alpha@f0':>8s} {'rz kOhm':>8s} {'rz 0.45/0.95':>13s} {'Xoff mV':>8s}")
+              f"{'beta@f0':>8s} {'alpha@f0':>8s} {'rz kOhm':>8s} {'rz 0.45/0.95':>13s} {'Xoff mV':>8s}")
     write(header)
     for corner, results in rows:
         for label, figures in results.items():
@@ -154,7 +158,7 @@ def report(corners=("tt", "ss", "ff"), budget: Budget = Budget()) -> str:
             write(f"  {corner:6s} {label:18s} {figures['idd_ua']:7.1f} "
                   f"{(f'{pm:7.1f}' if pm is not None else '      -')} "
                   f"{(f'{fc / 1e6:7.1f}' if fc is not None else '      -')} "
-                  f"{figures['bw_hz'] / 1e6:7.1f} {figures['peak_db']:7.2f} "
+                  f"{figures['bw_hz'] / 1e6:7.1f} "
                   f"{figures[f'beta_phase_{f0}_deg']:8.2f} {alpha:8.2f} {figures['rz_mid_ohm'] / 1e3:8.0f} "
                   f"{figures['rz_low_ohm'] / 1e3:6.0f}/{figures['rz_high_ohm'] / 1e3:<6.0f} {figures['x_offset_mv']:8.2f}")
     write("  beta@f0 and alpha@f0 are phases in degrees at the corner's f0 (4.0 MHz at tt and ff, 5.4 MHz at ss).")
@@ -190,6 +194,8 @@ def report(corners=("tt", "ss", "ff"), budget: Budget = Budget()) -> str:
         write(f"  {corner}: lag alone (alpha1, alpha3, beta12, beta31) {total:.1f} deg at f0, notch about "
               f"{-20 * math.log10(math.radians(total)):.1f} dB at Q = 1 against the 25 dB of row 5 (3 deg)")
     write("")
-    write("The lag is what the 300 uA buys: the followers reach about 60 to 75 MHz where the notch alone,")
+    widths = [results[label]["bw_hz"] / 1e6 for _, results in rows for label in ("ddcc", "ddcc_minus")]
+    write(f"The lag is what the 300 uA buys: the followers reach {min(widths):.0f} to {max(widths):.0f} MHz "
+          "where the notch alone,")
     write("judged by lag, wants about 240 MHz. Rows 2 and 5 must be won with the knobs that cost no current.")
     return "\n".join(out) + "\n"
