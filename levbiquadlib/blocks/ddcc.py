@@ -248,7 +248,7 @@ def size(budget: Budget = Budget(), tables: Tables | None = None, *, gm_id_pair:
     sink = min(choices, key=lambda n: (abs(math.log(n / wanted)), n))
     per_sink_finger = i_out / sink
     replica_p = replica_n * source // sink
-    tail = max(2, 2 * int(tail_current / unit / 2))
+    tail = 2 * int(tail_current / unit / 2)
     if tail < 4:
         raise QuantityError("supply", f"{usable * 1e6:.0f} uA leaves {tail_current * 1e6:.1f} uA a tail, "
                                       "too little for the pairs")

@@ -101,6 +101,15 @@ def simulate(sizing: Sizing, corner: str, folder: Path) -> dict[str, dict[str, f
     return results
 
 
+def _phases(corner: str, label: str, figures: dict) -> tuple[float, float]:
+    """Beta and alpha phase at the corner's f0; the Z- cell's alpha is measured against -1."""
+    f0 = "ss" if corner == "ss" else "tt"
+    alpha = figures[f"alpha_phase_{f0}_deg"]
+    if label == "ddcc_minus":
+        alpha = alpha - 180 if alpha > 0 else alpha + 180
+    return figures[f"beta_phase_{f0}_deg"], alpha
+
+
 def report(corners=("tt", "ss", "ff"), budget: Budget = Budget()) -> str:
     tables = Tables()
     sizing = size(budget, tables)
@@ -149,17 +158,14 @@ def report(corners=("tt", "ss", "ff"), budget: Budget = Budget()) -> str:
     write(header)
     for corner, results in rows:
         for label, figures in results.items():
-            f0 = "tt" if corner != "ss" else "ss"
-            alpha = figures[f"alpha_phase_{f0}_deg"]
-            if label == "ddcc_minus":
-                alpha = alpha - 180 if alpha > 0 else alpha + 180
+            beta, alpha = _phases(corner, label, figures)
             pm = figures.get("phase_margin_deg")
             fc = figures.get("crossover_hz")
             write(f"  {corner:6s} {label:18s} {figures['idd_ua']:7.1f} "
                   f"{(f'{pm:7.1f}' if pm is not None else '      -')} "
                   f"{(f'{fc / 1e6:7.1f}' if fc is not None else '      -')} "
                   f"{figures['bw_hz'] / 1e6:7.1f} "
-                  f"{figures[f'beta_phase_{f0}_deg']:8.2f} {alpha:8.2f} {figures['rz_mid_ohm'] / 1e3:8.0f} "
+                  f"{beta:8.2f} {alpha:8.2f} {figures['rz_mid_ohm'] / 1e3:8.0f} "
                   f"{figures['rz_low_ohm'] / 1e3:6.0f}/{figures['rz_high_ohm'] / 1e3:<6.0f} {figures['x_offset_mv']:8.2f}")
     write("  beta@f0 and alpha@f0 are phases in degrees at the corner's f0 (4.0 MHz at tt and ff, 5.4 MHz at ss).")
     write("")
@@ -185,12 +191,9 @@ def report(corners=("tt", "ss", "ff"), budget: Budget = Budget()) -> str:
 
     write("Phase budget of the notch (row 5), from the DDCC lags alone:")
     for corner, results in rows:
-        f0 = "tt" if corner != "ss" else "ss"
-        beta = abs(results["ddcc"][f"beta_phase_{f0}_deg"])
-        alpha_plus = abs(results["ddcc"][f"alpha_phase_{f0}_deg"])
-        alpha_minus = results["ddcc_minus"][f"alpha_phase_{f0}_deg"]
-        alpha_minus = abs(alpha_minus - 180 if alpha_minus > 0 else alpha_minus + 180)
-        total = 2 * beta + alpha_plus + alpha_minus
+        beta, alpha_plus = _phases(corner, "ddcc", results["ddcc"])
+        _, alpha_minus = _phases(corner, "ddcc_minus", results["ddcc_minus"])
+        total = 2 * abs(beta) + abs(alpha_plus) + abs(alpha_minus)
         write(f"  {corner}: lag alone (alpha1, alpha3, beta12, beta31) {total:.1f} deg at f0, notch about "
               f"{-20 * math.log10(math.radians(total)):.1f} dB at Q = 1 against the 25 dB of row 5 (3 deg)")
     write("")
