@@ -1,4 +1,4 @@
-"""gm/Id tables of the kit's low-Vt devices, swept in ngspice, and lookups on them.
+"""gm/Id tables of the kit's low-Vt and native devices, swept in ngspice, and lookups on them.
 
 Run `python -m levbiquadlib.gmid` to remake levbiquadlib/data/gmid.csv.
 """
@@ -21,17 +21,20 @@ from .units import QuantityError
 DATA = Path(__file__).parent / "data" / "gmid.csv"
 MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
-DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")
 LENGTHS = {
     "nfet_01v8_lvt": (0.15, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0, 8.0),
     "pfet_01v8_lvt": (0.35, 0.5, 1.0, 2.0, 4.0, 8.0),
+    "nfet_03v3_nvt": (0.6, 0.9),
 }
 CORNERS = ("tt", "ss", "ff")
 # the kit's models are binned in W, so each table is for one finger width
-WIDTHS = {"nfet_01v8_lvt": (0.5, 1.0), "pfet_01v8_lvt": (1.0, 2.0)}
+WIDTHS = {"nfet_01v8_lvt": (0.5, 1.0), "pfet_01v8_lvt": (1.0, 2.0), "nfet_03v3_nvt": (6.0,)}
 SWEEP_VDS = 0.4
 VGS_STEP = 0.02
 VGS_MAX = 1.0
+# the native device conducts at Vgs = 0, so its sweep starts below
+VGS_MIN = {"nfet_03v3_nvt": -0.4}
 # a source or drain strip of a finger row is 0.29 um long (licon plus its spacing to poly)
 STRIP = 0.29
 COLUMNS = ("device", "corner", "w", "l", "vgs", "id_per_w", "gm_id", "gds_id", "cgg_per_w", "cdd_per_w")
@@ -51,7 +54,7 @@ Vg g 0 0
 set num_threads=1
 set wr_singlescale
 save {inst}[id] {inst}[gm] {inst}[gds] {inst}[cgg] {inst}[cdd]
-dc Vg 0 {sign * VGS_MAX} {sign * VGS_STEP}
+dc Vg {VGS_MIN.get(device, 0.0)} {sign * VGS_MAX} {sign * VGS_STEP}
 wrdata {out} {inst}[id] {inst}[gm] {inst}[gds] {inst}[cgg] {inst}[cdd]
 .endc
 .end
@@ -74,7 +77,7 @@ def sweep(device: str, corner: str, width: float, length: float, workdir: str) -
         ids, gm, gds, cgg, cdd = abs(ids), abs(gm), abs(gds), abs(cgg), abs(cdd)
         if ids < 1e-12:
             continue
-        rows.append((device, corner, width, length, round(abs(vgs), 4), ids / width,
+        rows.append((device, corner, width, length, round(-vgs if device.startswith("p") else vgs, 4), ids / width,
                      gm / ids, gds / ids, cgg / width, cdd / width))
     return rows
 

@@ -27,6 +27,10 @@ LAYERS = {
     "npc": (95, 20),
     "lvtn": (125, 44),
     "hvtp": (78, 44),
+    "hvi": (75, 20),
+    "lvid": (81, 60),
+    "urpm": (79, 20),
+    "polyres": (66, 13),
     "areaid_sc": (81, 4),
     "prbndry": (235, 4),
 }
@@ -129,6 +133,39 @@ MET3_SPACE = 0.30             # met3.2
 MET3_AREA = 0.24              # met3.6
 MET3_ENCL_VIA2 = 0.065        # met3.4
 
+# thick oxide (hvi), for the native device
+HVI_WIDTH = 0.60              # hvi.1
+HVI_SPACE = 0.70              # hvi.2a
+HVI_SPACE_NWELL = 0.70        # hvi.5, to an nwell outside hvi
+HVI_ENCL_DIFFTAP = 0.18       # hvdifftap.22
+HVI_SPACE_DIFFTAP = 0.18      # hvdifftap.23
+HVDIFF_WIDTH = 0.29           # hvdifftap.14
+HVDIFF_SPACE = 0.30           # hvdifftap.15a
+HVNDIFF_SPACE_PDIFF = 0.37    # hvdifftap.15b
+HVTAP_BUTT = 0.70             # hvdifftap.16
+HVNWELL_ENCL_PDIFF = 0.33     # hvdifftap.17
+HVNWELL_SPACE_NDIFF = 0.43    # hvdifftap.18
+HVNWELL_ENCL_NTAP = 0.33      # hvdifftap.19
+HVNWELL_SPACE_PTAP = 0.43     # hvdifftap.20
+HVNDIFF_SPACE_NWELL = 0.43    # hvdifftap.24
+HVNDIFF_SPACE_ACROSS_PTAP = 1.07  # hvdifftap.25
+HVPOLY_LENGTH = 0.50          # hvpoly.13, gate length inside hvi
+LVTN_SPACE_GATE = 0.18        # lvtn.3a
+LVTN_SPACE_PSD = 0.235        # lvtn.3b
+LVTN_SPACE_HVTP = 0.38        # lvtn.9
+LVTN_AREA = 0.265             # lvtn.13
+
+# Magic's full rules on thick-oxide devices. Magic also rebuilds HVNTM
+# around every native diffusion and checks its width and spacing.
+LVDIFF_SPACE_HVDIFF = 0.36    # difftap.22 + difftap.23
+HVDIFF_SPACE_LVNWELL = 0.825  # hvi.5 + nsd.5a
+LVTN_FET_SPACE = 0.36         # lvtn.3a, gate to a gate of another threshold
+LVTN_FET_SPACE_SD = 0.415     # lvtn.3b, the same along source and drain
+HVNTM_WIDTH = 0.70            # hvntm.1
+HVNTM_SPACE = 0.70            # hvntm.2
+HVNTM_ENCL_DIFF = 0.185       # hvntm.3
+LVID_ENCL_GATE = 0.10         # LVID that Magic writes around a native gate
+
 # Our own pitches, derived from the rules above
 TRACK_WIDTH = 0.30            # met2 track that takes a via from below and a via2 from above
 TRACK_PITCH = 0.44            # TRACK_WIDTH + MET2_SPACE
@@ -148,6 +185,11 @@ class Device:
     l_min: float              # um
     l_max: float = 20.0       # um, the longest bin ends at 20.2
     w_max: float = 100.0      # um a finger; the bins go further, our rows do not
+    markers: tuple[str, ...] = ()  # layers over the whole device, poly heads included
+
+    @property
+    def thick(self) -> bool:
+        return "hvi" in self.markers
 
 
 DEVICES = {
@@ -157,6 +199,9 @@ DEVICES = {
         Device("nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", "n", "nsdm", None, "lvtn", 0.42, 0.15),
         Device("pfet_01v8", "sky130_fd_pr__pfet_01v8", "p", "psdm", "nwell", None, 0.42, 0.15),
         Device("pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "p", "psdm", "nwell", "lvtn", 0.42, 0.35),
+        # Magic reads a native gate under hvi and lvtn as the 5 V native unless lvid covers it too.
+        Device("nfet_03v3_nvt", "sky130_fd_pr__nfet_03v3_nvt", "n", "nsdm", None, "lvtn", 0.42, 0.5, 0.9,
+               markers=("hvi", "lvid")),
     )
 }
 
@@ -169,3 +214,21 @@ def device(name, argument: str = "device") -> Device:
     if key not in DEVICES:
         raise QuantityError(argument, f"unknown device '{name}' (one of {', '.join(DEVICES)})")
     return DEVICES[key]
+
+
+# poly resistor
+RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)  # sky130_fd_pr__res_xhigh_po_0p35 and the other kit widths
+RES_L_MIN = 0.50              # the kit generator's least length
+RES_SPACE = 0.48              # poly.9, resistor poly to any other poly or diffusion
+RES_LICON = 0.19              # licon.1b
+RES_LICON_LENGTH = 2.0        # licon.1c
+RES_LICON_SPACE = 0.52        # licon.2b asks 0.35; Magic's generator keeps 0.52 for its contact count
+RES_POLY_ENCL_LICON = 0.08    # licon.8a, the head past its slots on every side
+URPM_WIDTH = 1.27             # urpm.1a
+URPM_SPACE = 0.84             # urpm.2
+URPM_ENCL_RES = 0.20          # rpm.3
+URPM_SPACE_NSDM = 0.20        # rpm.6
+URPM_SPACE_POLY = 0.20        # rpm.7
+PSDM_ENCL_RES = 0.11          # rpm.4
+NPC_ENCL_RES = 0.095          # rpm.5
+RES_SPACE_NDIFF = 0.525       # rpm.3 + rpm.6 + nsd.5a, as Magic checks it

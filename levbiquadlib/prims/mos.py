@@ -35,12 +35,13 @@ VIA_REACH = round(tech.VIA / 2 + tech.MET1_ENCL_VIA_ONE, 3)  # met1 past a via's
 TRACK_END = round(HALF_COLUMN - tech.VIA / 2 - tech.MET2_ENCL_VIA_ONE, 3)  # track end inside the last column edge
 
 assert HEAD_LICON_TOP <= -tech.LICON_POLY_SPACE_PDIFF
+assert all(d.l_min >= tech.HVPOLY_LENGTH and d.w_min >= tech.HVDIFF_WIDTH for d in tech.DEVICES.values() if d.thick)
 
 
-def _nets(values, argument: str, count: int | None = None) -> tuple[str, ...]:
+def _nets(values, argument: str, count: int | None = None, breaks: bool = False) -> tuple[str, ...]:
     if isinstance(values, str) or not isinstance(values, (list, tuple)):
         raise QuantityError(argument, f"a list of net names is needed, not {values!r}")
-    nets = tuple(net_name(v, argument) for v in values)
+    nets = tuple(None if breaks and v is None else net_name(v, argument) for v in values)
     if not nets:
         raise QuantityError(argument, "no nets given")
     if count is not None and len(nets) != count:
@@ -56,6 +57,10 @@ class MosRow(Primitive):
     LVS drops as shorted. Every net gets a met2 track across the whole row,
     diffusion nets over the diffusion and gate nets under the poly heads. A
     net that is both gets both tracks, joined by a met1 strap at the right.
+
+    A gate of None breaks the diffusion: diffusions i and i + 1 then end two
+    islands, each contacted as the end of a row. A thick-oxide device gets
+    its markers over the whole row, and its breaks keep the HV spacing.
     """
 
     device: str
@@ -73,7 +78,10 @@ class MosRow(Primitive):
         set_(self, "device", device.name)
         set_(self, "w", size_um(self.w, "w", device.w_min, device.w_max))
         set_(self, "l", size_um(self.l, "l", device.l_min, device.l_max))
-        gates = _nets(self.gates, "gates")
+        gates = _nets(self.gates, "gates", breaks=True)
+        for index, gate in enumerate(gates):
+            if gate is None and (index in (0, len(gates) - 1) or gates[index - 1] is None):
+                raise QuantityError("gates", f"the break at {index} needs a gate on each side")
         set_(self, "gates", gates)
         set_(self, "diffusions", _nets(self.diffusions, "diffusions", len(gates) + 1))
         set_(self, "body", net_name(self.body, "body"))
@@ -87,7 +95,7 @@ class MosRow(Primitive):
     def _appearance(self) -> tuple[str, ...]:
         seen: list[str] = []
         for net in (*self.diffusions, *self.gates, self.body):
-            if net not in seen:
+            if net is not None and net not in seen:
                 seen.append(net)
         return tuple(seen)
 
@@ -101,12 +109,12 @@ class MosRow(Primitive):
 
     @property
     def fingers(self) -> int:
-        return len(self.gates)
+        return sum(gate is not None for gate in self.gates)
 
     def devices(self):
         model = self.kind.model
         return [(self.diffusions[i], gate, self.diffusions[i + 1], self.body, model, self.w, self.l)
-                for i, gate in enumerate(self.gates)]
+                for i, gate in enumerate(self.gates) if gate is not None]
 
     # geometry
 
@@ -121,26 +129,57 @@ class MosRow(Primitive):
     def pitch(self) -> float:
         return round(self.l + self.strip, 3)
 
+    @property
+    def gap(self) -> float:
+        """Diffusion space at a break."""
+        return tech.HVDIFF_SPACE if self.kind.thick else tech.DIFF_SPACE
+
+    def _edges(self) -> list[float]:
+        edges, x = [], END
+        last = len(self.gates) - 1
+        for index, gate in enumerate(self.gates):
+            edges.append(x)
+            if gate is None:
+                x = round(x + self.gap + END, 3)
+            elif index < last and self.gates[index + 1] is None:
+                x = round(x + self.l + END, 3)
+            else:
+                x = round(x + self.pitch, 3)
+        return edges
+
     def gate_x(self, index: int) -> float:
-        """Left edge of gate `index`, with the diffusion starting at x = 0."""
-        return round(END + index * self.pitch, 3)
+        """Left edge of gate `index`, or of the gap at a break, with the diffusion starting at x = 0."""
+        return self._edges()[index]
 
     def strip_x(self, index: int) -> float:
         """Centre of the contacts of diffusion `index`."""
         if index == 0:
             return END_CONTACT
-        if index == self.fingers:
+        if index == len(self.gates) or self.gates[index] is None:
             return round(self.gate_x(index - 1) + self.l + END - END_CONTACT, 3)
+        if self.gates[index - 1] is None:
+            return round(self.gate_x(index - 1) + self.gap + END_CONTACT, 3)
         return round(self.gate_x(index - 1) + self.l + self.strip / 2, 3)
 
     @property
+    def islands(self) -> list[Box]:
+        """The diffusion between breaks, left to right."""
+        boxes, start = [], 0
+        for index, gate in enumerate(self.gates):
+            if gate is None:
+                boxes.append(Box(start, 0, self.gate_x(index), self.w))
+                start = round(self.gate_x(index) + self.gap, 3)
+        boxes.append(Box(start, 0, round(self.gate_x(len(self.gates) - 1) + self.l + END, 3), self.w))
+        return boxes
+
+    @property
     def diffusion_box(self) -> Box:
-        return Box(0, 0, round(self.gate_x(self.fingers - 1) + self.l + END, 3), self.w)
+        return Box(0, 0, self.islands[-1].x1, self.w)
 
     def track_nets(self) -> tuple[tuple[str, ...], tuple[str, ...]]:
         """(diffusion nets, gate nets), each in order of appearance, one track each."""
         upper = tuple(dict.fromkeys(self.diffusions))
-        lower = tuple(dict.fromkeys(self.gates))
+        lower = tuple(dict.fromkeys(gate for gate in self.gates if gate is not None))
         return upper, lower
 
     def drawing(self) -> Drawing:
@@ -155,7 +194,8 @@ class MosRow(Primitive):
         columns: list[Box] = []
 
         # diffusion, implant, well and threshold layers
-        rect(cell, "diff", diffusion)
+        for island in self.islands:
+            rect(cell, "diff", island)
         rect(cell, kind.implant, diffusion.grow(tech.SDM_ENCL_DIFF))
         if kind.vt:
             rect(cell, kind.vt, diffusion.grow(tech.LVTN_ENCL_GATE))
@@ -163,6 +203,12 @@ class MosRow(Primitive):
             well = diffusion.grow(tech.NWELL_ENCL_PDIFF)
             rect(cell, kind.well, well.grow(max(0.0, snap_up((tech.NWELL_WIDTH - well.width) / 2)),
                                             max(0.0, snap_up((tech.NWELL_WIDTH - well.height) / 2))))
+
+        # thick-oxide markers, which must not cut any poly
+        if kind.markers:
+            marked = Box(diffusion.x0, HEAD_POLY_Y[0], diffusion.x1, diffusion.y1).grow(tech.HVI_ENCL_DIFFTAP)
+            for layer in kind.markers:
+                rect(cell, layer, marked)
 
         # contacted diffusion strips, each with a met1 column up to its track
         edge = tech.LICON_DIFF_ENCL_ONE
@@ -185,6 +231,8 @@ class MosRow(Primitive):
         head = max(l, HEAD_MIN)
         licon_x = []
         for index, net in enumerate(self.gates):
+            if net is None:
+                continue
             x0 = self.gate_x(index)
             centre = snap(x0 + l / 2)
             rect(cell, "poly", Box(x0, HEAD_POLY_Y[1], round(x0 + l, 3), round(w + tech.POLY_EXT_GATE, 3)))

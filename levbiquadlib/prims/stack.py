@@ -31,6 +31,9 @@ SPACE = {
     "lvtn": tech.LVTN_SPACE,
     "hvtp": tech.LVTN_SPACE,
     "nwell": tech.NWELL_SPACE,
+    "hvi": tech.HVI_SPACE,
+    "lvid": tech.HVI_SPACE,
+    "urpm": tech.URPM_SPACE,
 }
 
 # Spacing from a well or threshold layer to a diffusion that it does not cover
@@ -39,6 +42,11 @@ CROSS = {
     ("nwell", "diff"): tech.NWELL_SPACE_NDIFF,
     ("lvtn", "diff"): tech.LVTN_SPACE,
     ("hvtp", "diff"): tech.LVTN_SPACE,
+    ("hvi", "diff"): tech.HVI_SPACE_DIFFTAP,
+    ("hvi", "tap"): tech.HVI_SPACE_DIFFTAP,
+    ("hvi", "nwell"): tech.HVI_SPACE_NWELL,
+    ("urpm", "poly"): tech.URPM_SPACE_POLY,
+    ("urpm", "nsdm"): tech.URPM_SPACE_NSDM,
 }
 
 # Implant, threshold and well layers are filled across a gap between two rows
