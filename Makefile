@@ -3,7 +3,7 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG = signoff/biquad.toml
 CORNERS = tt ss ff
 
-.PHONY: views netlists drc lvs pex signoff test sizing alpha gmid clean
+.PHONY: views netlists drc lvs pex signoff test sizing alpha characterise gmid clean
 
 views:
 	$(PYTHON) -m levbiquadlib views -o build
@@ -34,6 +34,10 @@ sizing:
 # Z+ and Z- current transfer over +-25 uA on the extracted cells
 alpha: views
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) ddcc_alpha --corner $$corner || exit 1; done
+
+# alpha, beta, r_z and the lag at f0 from the last sign-off run's benches
+characterise:
+	$(PYTHON) -m levbiquadlib characterise build/signoff/biquad/spec
 
 gmid:
 	$(PYTHON) -m levbiquadlib.gmid

@@ -1,9 +1,11 @@
 Design review table
 ===================
 
-The findings of the design review of the biquad plan, with what the project
-did about each and the test or run that covers it. Figures name the run that
-made them. "Not covered yet" means no test or run answers the finding so far.
+The findings of the design review of the biquad plan and of its later
+reviews, with what the project did about each and the test or run that
+covers it. Run S1 and the runs of the DDCC on the schematic are described in
+the DDCC document. "Not covered yet" means no test or run answers the
+finding so far.
 
 .. list-table::
    :header-rows: 1
@@ -15,95 +17,216 @@ made them. "Not covered yet" means no test or run answers the finding so far.
      - Fix, or the reason for none
      - Covered by
    * - DR-1 Supply against bandwidth
-     - At about 120 uA a DDCC the X pole with 4 pF sits near 20 MHz, giving
+     - At about 120 µA a DDCC the X pole with 4 pF sits near 20 MHz, giving
        f0 -10 %, Q 0.79 and a 10 dB notch.
      - high
-     - The DDCC loads node a with a triode into a replica of the output
-       branch, so the 4 pF on X is the dominant pole and the loop reaches
-       37 to 43 MHz of crossover and 56 to 73 MHz of Y-to-X bandwidth on
-       88 uA (ddcc) and 115 uA (ddcc_minus). DDCC2 runs at half bias, so the
-       three draw 239 to 255 uA against the 300 uA of row 3. The bandwidth of
-       section 10 (80 MHz, 240 MHz for the notch by lag) is not bought, and
-       the report says so with the numbers.
-     - Sizing report (``python -m levbiquadlib ddcc-report``, doc/ddcc_sizing.txt),
-       with the hand estimates held against ngspice in
-       tests/test_ddcc.py::test_sizing_figures_against_a_second_estimate.
-       The AC bench on the extracted cells is not built yet.
+     - The native-input DDCC draws 105 µA (ddcc) and 119 µA (ddcc_minus) at
+       tt and follows with 31 to 34 MHz of Y-to-X bandwidth. The supply
+       analysis of the DDCC document shows that a lag of 0.6° per follower at
+       the ss f0 needs about 16 times that bandwidth, so rows 2 and 5 cannot
+       be bought with current under row 3. Knob A (a series capacitor at node
+       a) was tried on the schematic and cuts the lag only by giving up the
+       phase margin.
+     - ddcc_ac and ddcc_char on the extracted cells in every sign-off run
+       (run S1 of the DDCC document), printed by make characterise; the knob
+       A figures from the follower deck of the sizing report.
    * - DR-2 The notch is set by phase
-     - Four lags of 2.9 degrees give a 14.8 dB notch.
+     - Four lags of 2.9° give a 14.8 dB notch.
      - high
-     - Not fixed yet. The sizing report gives 12.1 degrees of summed lag of
-       alpha1, alpha3, beta12 and beta31 at f0 (tt) and 13.9 degrees at the
-       ss f0, a notch of about 12 to 13.5 dB. The knobs that cost no current
-       come next.
-     - Sizing report (schematic). Rows notch and notch_mc are open.
+     - Not fixed. The measured lag of alpha1, alpha3, beta12 and beta31 is
+       22.7° at tt, 32.5° at the ss f0 and 21.3° at ff (run S1), a notch of
+       about 5 to 9 dB at Q = 1. The lag is almost all beta.
+     - ddcc_ac in every sign-off run; levbiquadlib/characterise.py sums the
+       lag and tests/test_characterise.py holds the notch against a hand
+       value. Rows notch and notch_mc stay open.
    * - DR-3 An AC bench cannot see an oscillating loop
      - A right-half-plane pair near 0.5 GHz passes the AC rows.
      - high
-     - The sizing code reports the DDCC loop's phase margin with 4 pF on X:
-       54.5 degrees at ss, 61.9 at tt, 67.2 at ff, and 52 degrees for DDCC2
-       at half bias into 10 kOhm.
-     - Sizing report (loop opened at the X feedback gate). Rows stability and
-       stability_mc are open until the biquad exists.
+     - The sizing report gives the loop's phase margin with 4 pF on X: 43 to
+       46° over the corners (schematic). The margin of the opened loop agrees
+       with the margin read back from the closed follower within 3°.
+     - Sizing report; tests/test_ddcc.py (opened against closed loop). Rows
+       stability and stability_mc are open until the biquad exists.
    * - DR-4 The draft specification left out rows
-     - A 400 uA biquad with a 12 dB notch signed off.
+     - A 400 µA biquad with a 12 dB notch signed off.
      - high
-     - The locked limits hold every row; the project includes them unchanged.
-     - Every ``signoff run signoff/biquad.toml`` (the lock check passes).
+     - The locked limits hold every row and the project includes them
+       unchanged.
+     - Every signoff run of signoff/biquad.toml (the lock check passes).
    * - DR-5 A Z- inverter on the class-A output has no bias
      - A diode fed from the Z+ node conducts one polarity, alpha1 about 0.5.
      - high
-     - ddcc_minus feeds a half-size copy of the X sink against a full source
-       into a cascoded NMOS diode, whose 1:2 mirror sinks bias plus signal at
-       Z against a matched source. On the extracted cells, over +-25 uA in
-       12.5 uA steps, the chord alpha of Z- stays within 0.977 and 0.997 at
-       every corner (end to end 0.990 at ss), and that of Z+ within 0.998
-       and 0.999.
-     - benches/ddcc_alpha.sp on the extracted cells (``make alpha``, run by CI
-       at tt, ss and ff). Full characterisation is not covered yet.
+     - ddcc_minus feeds a quarter-size copy of the X sink from a 15 µA source
+       into a cascoded NMOS diode, mirrored 1:4 into Z- against its own 30 µA
+       source. Over ±25 µA in 12.5 µA chords alpha of Z- stays within 0.979
+       and 0.995 at every corner, and alpha of Z+ within 0.986 and 0.998 (run
+       S1).
+     - ddcc_alpha on the extracted cells in every sign-off run (stretch row
+       ddcc_alpha prints it).
    * - DR-6 Inner swing and headroom
-     - An NMOS pair at ss needs 0.61 to 0.64 V of Vgs and its tail falls out
-       of saturation at a 0.6 V input.
+     - An NMOS pair at ss needs 0.61 to 0.64 V of Vgs and its tail leaves
+       saturation at a 0.6 V input.
      - high
-     - PMOS input pairs (pfet_01v8_lvt, L = 0.35 um, gm/Id 16). The X and Z
-       branches are cascoded on both sides and keep r_z above 370 kOhm at
-       0.45 and 0.95 V. The class-A source carries 30 uA for the 25 uA peak.
-       With one Y swept alone each pair sees up to 250 mV of differential
-       input, and the weak-inversion pairs handle that only through the
-       loop gain, so the beta flatness at ss is the open question.
-     - Sizing report (r_z at 0.45, 0.7 and 0.95 V). The beta flatness sweep
-       and the THD rows are not covered yet.
+     - Native NMOS input pairs (Vgs near 0 V) with split tails, so every Y
+       works from 0.45 to 0.95 V with the tails saturated (at least 235 mV of
+       Vds - Vdsat at ss, sizing report). The X and Z branches are cascoded
+       on both sides and keep r_z at 377 kΩ or more at 0.95 V. Beta over 0.45
+       to 0.95 V with one Y swept alone is 0.90 to 1.08 at ss (run S1),
+       because the pair then sees the whole sweep between its gates.
+     - ddcc_char (beta flatness and r_z at three levels) in every sign-off
+       run. The thd rows and the crossing runs are not built yet.
    * - DR-7 Z output resistance
-     - r_z = 100 kOhm gives f0 +9.8 % and a 20.4 dB notch.
+     - r_z = 100 kΩ gives f0 +9.8 % and a 20.4 dB notch.
      - high
-     - Cascoded Z outputs: r_z is 978 to 1002 kOhm at mid-rail on every
-       corner (schematic), and the AC figure agrees with a DC slope run
-       within 5 %.
-     - Sizing report; tests/test_ddcc.py (AC against DC). The r_z bench on
-       the extracted cells is not built yet.
+     - Cascoded Z outputs: r_z is 1.00 to 1.02 MΩ at mid-rail and 377 to 463
+       kΩ at 0.95 V on both Z outputs at every corner (run S1), above the 250
+       kΩ of the finding. The r_z term of the symbolic model comes with the
+       theory.
+     - ddcc_char in every sign-off run; characterise.py flags r_z under 250
+       kΩ; tests/test_ddcc.py holds the AC figure against a DC slope run and
+       against the cascode formula on the operating point's gm and gds.
    * - DR-8 Corners paired to hide the worst case
      - Slow devices with high R and C pass, with low R and C they fail.
      - medium
      - The locked ss and ff corners pair the passives against the devices.
-     - The corners of the locked limits. The crossing runs are not done yet.
+       The pairing already bites the DDCC: at ss with low resistors the input
+       pairs keep only 0.43 of their gm at ±225 mV (row swing_gm), against
+       0.65 on the schematic with typical resistors.
+     - The corners of the locked limits in every sign-off run. The crossing
+       runs are not done yet.
    * - DR-9 Planted faults incomplete or missable
      - A deleted guard ring and a single opened via pass every check.
      - medium
-     - Not built yet; the five faults are open items.
-     - Not covered yet.
+     - The Y2 half-width fault is written as a patch of the sizing code,
+       rebuilt with make views. It moves the offset to +22.8 mV on the
+       schematic at tt. signoff judges it only against a row that passes
+       without it, and offset_mc does not yet, so it is not listed in the
+       configuration. The other four faults are not built yet.
+     - tests/test_faults.py (the patch applies and moves the offset past 15
+       mV). The faults check of signoff once offset_mc passes.
    * - DR-10 CI time mis-stated
      - 120 minutes planned against 60.
      - medium
      - CI prints its own run time at the end.
-     - ``.ci/run`` (time in each closing note).
+     - .ci/run (time in each closing note).
    * - DR-11 Measure definitions that misread
      - f0 as a grid maximum, wrapped phase, mult-only replicas, negative Idd.
      - medium
-     - Not built yet (the vm and supply benches come with the biquad).
-     - Not covered yet.
+     - The DDCC benches read phase with cph, so the lag of alpha at 1 GHz
+       prints as -120° and not wrapped. The vm and supply benches come with
+       the biquad.
+     - ddcc_ac in every sign-off run. The vm and supply definitions are not
+       covered yet.
    * - DR-12 Bent resistors extract long
      - A serpentine extracts about 20 % high.
      - low
-     - The DDCC holds no poly resistor. Its node-a resistor is a straight
-       triode NMOS.
-     - LVS of ddcc and ddcc_minus. The resistor primitive is not built yet.
+     - The DDCC's five xhigh_po resistors are straight strips in series,
+       joined by metal, never bent.
+     - LVS of ddcc and ddcc_minus in every sign-off run; tests/test_res.py.
+   * - DR-13 The input pairs cannot carry the allpass swing
+     - Each pair of DDCC1 sees 224 mV peak between its gates in the VM
+       allpass at f0, and a weak-inversion pair stops following.
+     - high
+     - Fixed for tt and ff, open at ss. The pairs are°enerated by 26 kΩ
+       between split tails, so they keep 0.62 (tt) and 0.72 (ff) of their
+       centre gm at ±225 mV, but 0.43 at ss with low resistors (run S1). The
+       full-swing allpass transient gives -39.5, -24.3 and -19.4 dB of THD at
+       X at 0.5, 1 and 2 times the ss f0 (tt), against -40 dB. Both rows are
+       printed, not gating, and both misses are listed here and in the DDCC
+       document, because signoff's locked pending list takes no new rows. A
+       30 kΩ°eneration gives 0.61 at ss on the schematic and costs 8 % of the
+       offset.
+     - Project rows swing_gm (ddcc_pair) and swing_thd (ddcc_swing) in every
+       sign-off run; the sizing report on the schematic. The thd_f0 stretch
+       row comes with the biquad.
+   * - DR-14 DDCC2 can oscillate while every row passes
+     - DDCC2 has no 4 pF on X, so a follower compensated by it loses its
+       dominant pole and IOUT oscillates while VOUT1 rings down.
+     - high
+     - Still open. The sizing report takes the cell's margin into 10 kΩ with
+       no capacitor: -63° at tt and -71° at ff, and the ss run of that bench
+       fails (sizing report), so ddcc is unstable as DDCC2. DDCC2 must be a
+       cell of its own, and the stability bench must read the lesser of VOUT1
+       and IOUT, as the locked stability row now says.
+     - Sizing report (the 10 kΩ loop). The stability rows are open until the
+       biquad exists; the DDCC2 cell is not built yet.
+   * - DR-15 DDCC2 follows N1 with a 16 % error
+     - At half bias into 10 kΩ the loop gain is about 14 dB, X2 = 0.84 N1,
+       and IOUT is 1.5 dB low.
+     - high
+     - Still open. ddcc into 10 kΩ has a loop gain of 15.3 dB at tt (beta
+       about 0.85), far from the 2 % that DDCC2 needs, and 46 µA of the
+       supply is left for it at tt.
+     - Sizing report. The TAM bench and a DC bench of DDCC2 into R4 are not
+       built yet.
+   * - DR-16 A node held only by a loop can start at the wrong point
+     - With node a held only by the loop, gmin stepping found non-physical
+       operating points.
+     - medium
+     - Every DC figure of the DDCC comes from a supply and IBIAS ramp or a
+       slow transient, and every operating point goes straight to source
+       stepping. Two Monte Carlo runs of a sizing change (longer fold
+       sources) each left one sample in a wrong state after the ramp, so that
+       change was dropped. Knob A would take node a's DC path away.
+     - ddcc_dc (ramp) in every sign-off run. The start-up row is not built
+       yet.
+   * - DR-17 A lag outside the loop corrects one routing only
+     - R1 drawn as a T deepens the VM notch but not the CM notch and breaks
+       eqs. (1) to (9).
+     - high
+     - No element is added to one input path. The only lead tried (knob A)
+       sits inside the follower loop.
+     - The proof's comparison of every routing, not built yet.
+   * - DR-18 The°enerated PMOS pair fails headroom off f0
+     - At ss the pairs of DDCC1 see common modes up to 0.855 V at 0.52 and
+       1.93 times f0, above where their tails leave saturation.
+     - medium
+     - The pairs are now native NMOS, and their tails keep at least 235 mV of
+       Vds - Vdsat at 0.45 V at ss, the native devices at least 75 mV at 0.95
+       V (sizing report). The swing transient runs at 0.5, 1 and 2 times the
+       ss f0.
+     - ddcc_swing and ddcc_pair in every sign-off run; the margins deck of
+       the sizing report.
+   * - DR-19 The biquad oscillates, and stability pulls against the notch
+     - The first DDCC's extracted cells in the network grow a 121 MHz mode
+       into a 45.6 MHz limit cycle.
+     - high
+     - Not built yet. The DDCC's own loop has 43 to 46° of margin with 4 pF,
+       and its beta and alpha are measured out to 1 GHz for the loop analysis
+       (beta -28 to -30 dB at 100 MHz, alpha of Z- lagging 29 to 33° there,
+       run S1).
+     - ddcc_ac in every sign-off run. The stability rows, the start-up row
+       and the theory's loop break are not built yet.
+   * - DR-20 The locked table could not judge the second block
+     - Only cell biquad was judged, so the integrating form had no table of
+       its own.
+     - high
+     - The integrating form's locked limits are copied into the project
+       unchanged. Its configuration, cells and theory are not built yet.
+     - signoff lock. signoff/biquad_integrating.toml is not built yet
+       (pending row biquad_integrating:*).
+   * - DR-21 Leads at f0 eat the integrating form's notch
+     - r_z of 20 R and 10 fF on X give 19.5 dB at ff.
+     - high
+     - Not built yet. The paper form's DDCC gives r_z of 377 kΩ at 0.95 V at
+       ff, below the 800 kΩ (80 R) that the integrating form asks for.
+     - Not covered yet.
+   * - DR-22 The followers lose their compensation into 10 kΩ
+     - The first DDCC peaks by 13 to 16 dB near 220 MHz into 10 kΩ.
+     - high
+     - Not built yet. The present cell is unstable into 10 kΩ alone (sizing
+       report), so the integrating form needs its own DDCC variant.
+     - Sizing report (10 kΩ loop). The variant is not built yet.
+   * - DR-23 The DDCC was characterised for the other block
+     - beta is 0.917 and alpha leads into 10 kΩ.
+     - medium
+     - Not built yet. The present characterisation is with 4 pF on X, as the
+       paper's form loads DDCC1 and DDCC3.
+     - Not covered yet.
+   * - DR-24 Two blocks break the CI budget
+     - 35 minutes for one biquad, twice, give 88 minutes against 60.
+     - high
+     - Not built yet for the second block. CI prints its own time; the DDCC's
+       benches and its Monte Carlo row take a few minutes of the sign-off
+       run.
+     - .ci/run time in each closing note.

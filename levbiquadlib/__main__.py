@@ -1,4 +1,4 @@
-"""Command line: python -m levbiquadlib views | ddcc-report."""
+"""Command line: python -m levbiquadlib views | ddcc-report | characterise."""
 
 from __future__ import annotations
 
@@ -33,6 +33,10 @@ def views(out: Path, commit: bool) -> None:
 
 
 def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["characterise"]:
+        from .characterise import main as characterise
+        return characterise(argv[1:])
     parser = argparse.ArgumentParser(prog="python -m levbiquadlib")
     commands = parser.add_subparsers(dest="command", required=True)
     view = commands.add_parser("views", help="write the GDS, SPICE and LEF of every cell")
@@ -41,6 +45,7 @@ def main(argv=None) -> int:
     report = commands.add_parser("ddcc-report", help="size the DDCC and simulate the sizing figures")
     report.add_argument("-o", "--out", type=Path, help="write the report here as well")
     report.add_argument("--corners", default="tt,ss,ff")
+    commands.add_parser("characterise", help="tracking errors of the DDCC from signoff's bench runs")
     args = parser.parse_args(argv)
     try:
         if args.command == "views":

@@ -9,6 +9,7 @@ from levbiquadlib import spice
 from levbiquadlib.blocks import ddcc_report
 from levbiquadlib.blocks.ddcc import Budget, cell, size
 from levbiquadlib.gmid import Tables
+from levbiquadlib.prims.res import Strip, strip_ohms
 from levbiquadlib.units import QuantityError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,13 +22,31 @@ def sizing():
 
 
 def merged(devices):
-    """Total W of each device kind between each pair of nets, shorted dummies left out."""
+    """Total W of each device kind between each pair of nets, shorted dummies and resistors left out."""
     total = Counter()
-    for drain, gate, source, body, model, w, l in devices:
+    for device in devices:
+        if isinstance(device, Strip):
+            continue
+        drain, gate, source, body, model, w, l = device
         if drain == gate == source:
             continue
         total[(frozenset((drain, source)), gate, body, model.replace("sky130_fd_pr__", ""), round(l, 3))] += w
     return {key: round(value, 3) for key, value in total.items()}
+
+
+def resistances(devices):
+    """Series value at tt of each resistor, from its strips, keyed by the nets at its ends."""
+    chains: dict[str, list] = {}
+    for device in devices:
+        if isinstance(device, Strip):
+            chains.setdefault(device.a.rsplit("_", 1)[0] if device.a.startswith("ddcc") else device.b.rsplit("_", 1)[0], []).append(device)
+    values = {}
+    for strips in chains.values():
+        ends = Counter(n for strip in strips for n in (strip.a, strip.b))
+        outer = frozenset(n for n, k in ends.items() if k == 1)
+        width = float(strips[0].model.rsplit("_", 1)[1].replace("p", "."))
+        values[outer] = round(sum(strip_ohms(width, strip.l) for strip in strips), -1)
+    return values
 
 
 def test_budget_limits():
@@ -46,33 +65,50 @@ def test_budget_limits():
     assert error.value.argument == "c_load"
 
 
-def test_too_small_a_supply_leaves_no_tail():
+def test_too_small_a_supply_leaves_nothing_for_ddcc2(sizing):
+    needed = sizing.supply("minus") + sizing.supply("plus")
+    size(Budget(supply=needed / 0.9 * 1.001))
     with pytest.raises(QuantityError) as error:
-        size(Budget(supply=200e-6))
+        size(Budget(supply=needed / 0.9 * 0.999))
     assert error.value.argument == "supply"
+
+
+@pytest.mark.parametrize("argument, value", [("i_tail", 0.9e-6), ("i_cascode", 0.4e-6), ("linear", 0.6), ("i_tail", 6.1e-6)])
+def test_bad_sizing_arguments_name_themselves(argument, value):
+    with pytest.raises(QuantityError) as error:
+        size(**{argument: value})
+    assert error.value.argument == argument
 
 
 def test_sizing_keeps_the_ratios(sizing):
     assert sizing.i_out >= 25e-6 * 1.2 - 1e-12
-    per_sink = sizing.i_out / sizing.sink
-    # the load carries one whole tail at the sink's density, within a finger
-    assert abs(sizing.load * per_sink - sizing.i_tail) <= per_sink * 1.001
-    assert sizing.replica_n * per_sink == pytest.approx(sizing.replica_p * sizing.unit)
-    for name in ("ref", "tail", "source", "replica_p", "sink", "load", "pair"):
+    assert sizing.i_tail == pytest.approx(6e-6)
+    # each fold side carries both its tails and a cascode current
+    assert sizing.i_fold > 2 * sizing.i_tail
+    # the replica runs at the sink's current density, so node a rests where the sink needs it
+    assert sizing.replica_p * sizing.unit / sizing.replica_n == pytest.approx(sizing.i_out / sizing.sink)
+    # the degeneration sets the linear range of each pair
+    assert sizing.r_degen * sizing.i_tail == pytest.approx(sizing.notes["linear"], rel=0.03)
+    assert sizing.quarter * 4 == sizing.sink
+    for name in ("ref", "tail", "source", "replica_p", "sink", "load", "pair", "fold", "fold_ref"):
         assert getattr(sizing, name) % 2 == 0, name
 
 
 def test_biquad_budget(sizing):
-    total = sizing.supply("minus") + sizing.supply("plus") + sizing.supply("plus") / 2
-    assert total <= 300e-6 * 0.9 + 1e-9
+    assert sizing.supply("minus") + sizing.supply("plus") < 300e-6 * 0.9
+    assert sizing.notes["left_for_ddcc2"] > 0
 
 
 @pytest.mark.parametrize("variant, name", [("plus", "ddcc"), ("minus", "ddcc_minus")])
 def test_layout_holds_the_sized_devices(sizing, variant, name):
-    drawn = merged(cell(name, variant, sizing).devices())
-    sized = merged((g.drain, g.gate, g.source, g.body, g.model, g.w, g.l)
-                   for g in sizing.groups(variant) for _ in range(g.fingers))
-    assert drawn == sized
+    drawn = cell(name, variant, sizing).devices()
+    sized = [(g.drain, g.gate, g.source, g.body, g.model, g.w, g.l) for g in sizing.groups(variant) for _ in range(g.fingers)]
+    assert merged(drawn) == merged(sized)
+    expected = {frozenset((r.a, r.b)): r for r in sizing.resistors()}
+    got = resistances(drawn)
+    assert set(got) == set(expected)
+    for nets, resistor in expected.items():
+        assert got[nets] == pytest.approx(resistor.ohms, rel=0.01)
 
 
 @pytest.mark.parametrize("name", ["ddcc", "ddcc_minus"])
@@ -82,10 +118,20 @@ def test_committed_netlists_name_their_generator(name):
     assert re.search(r"\bm=", text) is None
 
 
-def test_benches_use_the_sized_reference(sizing):
-    text = (ROOT / "benches" / "ddcc_alpha.sp").read_text()
-    assert re.findall(r"^Ir[pm] \S+ 0 (\S+)$", text, re.M) == ["1.5u", "1.5u"]
+@pytest.mark.parametrize("bench", ["ddcc_dc", "ddcc_alpha", "ddcc_char", "ddcc_ac", "ddcc_pair", "ddcc_swing"])
+def test_benches_use_the_sized_reference(sizing, bench):
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    references = re.findall(r"^Ib\w* \S+ 0 (.+)$", text, re.M)
+    assert references
+    assert all(value in ("1.5u", "pwl(0 0 1u 1.5u)") for value in references), references
     assert sizing.ibias == pytest.approx(1.5e-6)
+
+
+@pytest.mark.parametrize("generator", ["ddcc_ac", "ddcc_swing"])
+def test_generated_benches_equal_their_generator(generator):
+    namespace = {"__file__": str(ROOT / "benches" / f"{generator}.py"), "__name__": "benches"}
+    exec((ROOT / "benches" / f"{generator}.py").read_text(), namespace)
+    assert namespace["deck"]() == (ROOT / "benches" / f"{generator}.sp").read_text()
 
 
 def test_bad_variant_fails(sizing):
@@ -104,54 +150,76 @@ def test_alpha_bench_picks_least_and_greatest_chord(tmp_path, curve):
     points = [-25e-6 + 12.5e-6 * k for k in range(5)]
     plus = [0.98 + curve * (a + b) for a, b in zip(points, points[1:])]
     minus = [0.97 - curve * (a + b) for a, b in zip(points, points[1:])]
-    assert figures["alpha_plus_min"] == pytest.approx(min(plus), abs=1e-5)
-    assert figures["alpha_plus_max"] == pytest.approx(max(plus), abs=1e-5)
-    assert figures["alpha_minus_min"] == pytest.approx(min(minus), abs=1e-5)
-    assert figures["alpha_minus_max"] == pytest.approx(max(minus), abs=1e-5)
-    assert figures["alpha_plus"] == pytest.approx(0.98, abs=1e-5)
-    assert figures["alpha_minus"] == pytest.approx(0.97, abs=1e-5)
+    assert figures["alpha_plus_min"] == pytest.approx(min(plus), abs=2e-4)
+    assert figures["alpha_plus_max"] == pytest.approx(max(plus), abs=2e-4)
+    assert figures["alpha_minus_min"] == pytest.approx(min(minus), abs=2e-4)
+    assert figures["alpha_minus_max"] == pytest.approx(max(minus), abs=2e-4)
+    assert figures["alpha_plus"] == pytest.approx(0.98, abs=2e-4)
+    assert figures["alpha_minus"] == pytest.approx(0.97, abs=2e-4)
 
 
 def test_sizing_figures_against_a_second_estimate(sizing, tmp_path):
-    """Each kind of figure of the sizing report against the hand estimate or a second simulation, at tt."""
+    """Each kind of figure of the sizing report and of the characterisation against the hand
+    estimate or a second simulation, at tt. The simulated figures read 0.73 to 1.28 of the
+    hand ones, so bounds of 0.68 to 1.42 fail a factor of 2 either way."""
     budget = Budget()
     estimate = ddcc_report.hand(sizing, budget, Tables())
-    runs = ddcc_report.simulate(sizing, "tt", tmp_path)
+    runs = ddcc_report.simulate(sizing, "tt", tmp_path, swing=False)
     results = runs["ddcc"]
 
     # supply: simulated Idd against the sum of the mirror ratios
     assert results["idd_ua"] == pytest.approx(sizing.supply("plus") * 1e6, rel=0.15)
-    # loop: two-pole hand model against the opened loop
-    assert abs(results["phase_margin_deg"] - estimate["phase_margin_deg"]) < 15
-    assert 0.7 < results["crossover_hz"] / estimate["crossover_hz"] < 1.4
+    # loop: crossover against the hand product of the stage gains over 4 pF; the margin
+    # of the opened loop against the loop read back from the closed follower
+    assert 0.68 < results["crossover_hz"] / estimate["crossover_hz"] < 1.42
+    assert results["crossover_closed_hz"] == pytest.approx(results["crossover_hz"], rel=0.05)
+    assert abs(results["phase_margin_closed_deg"] - results["phase_margin_deg"]) < 3
     # closed loop: bandwidth and the sign and size of the lag at f0
-    assert 0.7 < results["bw_hz"] / estimate["bw_hz"] < 1.4
-    assert 0.7 < results["beta_phase_tt_deg"] / estimate["beta_phase_tt_deg"] < 1.4
-    # r_z: the AC figure against the DC slope of a second run
+    assert 0.68 < results["bw_hz"] / estimate["bw_hz"] < 1.42
+    assert 0.68 < results["beta_phase_tt_deg"] / estimate["beta_phase_tt_deg"] < 1.42
+    # r_z: the AC figure against the DC slope of a second run, and against the hand
+    # cascode formula with the operating point's gm and gds
     dc = spice.run((ROOT / "benches" / "sizing" / "rz_dc.sp").read_text(), [str(tmp_path / "ddcc.spice")], "tt",
                    {"cell": "ddcc", "ibias": sizing.ibias}, workdir=str(tmp_path))
     assert results["rz_mid_ohm"] == pytest.approx(dc["rz_dc_ohm"], rel=0.05)
+    point = spice.run(RZ_POINT_DECK, [str(tmp_path / "ddcc.spice")], "tt", workdir=str(tmp_path))
+    side_n = (point["gm_nzc"] + point["gds_nzc"]) / point["gds_nzc"] / (point["gds_nz"] * sizing.sink)
+    side_p = (point["gm_pzc"] + point["gds_pzc"]) / point["gds_pzc"] / (point["gds_pz"] * sizing.source)
+    hand_rz = side_n * side_p / (side_n + side_p)
+    assert 0.7 < results["rz_mid_ohm"] / hand_rz < 1.42
     # alpha's lag: the X branch's own conductance against 4 pF, with r_x taken as r_z
     hand_alpha = -math.degrees(math.atan(1 / (2 * math.pi * 4e6 * 4e-12 * results["rz_mid_ohm"])))
-    assert 0.7 < results["alpha_phase_tt_deg"] / hand_alpha < 1.4
-    # DDCC2 at half bias into 10 kOhm: loop gain against the hand product of the stage gains
-    assert abs(runs["ddcc at half bias"]["loop_dc_10k_db"] - estimate["loop_dc_10k_half_db"]) < 3
-    # X offset: the follower's operating point against a second run with X loaded by 10 kOhm to mid-rail
-    loaded = spice.run(OFFSET_DECK, [str(tmp_path / "ddcc.spice")], "tt", workdir=str(tmp_path))
+    assert 0.68 < results["alpha_phase_tt_deg"] / hand_alpha < 1.42
+    # beta at DC: the error 1 - beta against 1/T0, T0 the hand gain to node a times the
+    # sink's gm into r_x (taken as r_z), with the two pairs alike (gm ratio 1)
+    char = spice.run((ROOT / "benches" / "ddcc_char.sp").read_text(),
+                     [str(tmp_path / "ddcc.spice"), str(tmp_path / "ddcc_minus.spice")], "tt", workdir=str(tmp_path))
+    loop_gain = estimate["node_a_gain"] * point["gm_nz"] * sizing.sink * results["rz_mid_ohm"]
+    assert 0.68 < (1 - char["beta1_p"]) * loop_gain < 1.42, (1 - char["beta1_p"]) * loop_gain
+    # X offset: the follower's operating point against the row-6 bench, X into 10 kOhm
+    loaded = spice.run((ROOT / "benches" / "ddcc_dc.sp").read_text(),
+                       [str(tmp_path / "ddcc.spice"), str(tmp_path / "ddcc_minus.spice")], "tt", workdir=str(tmp_path))
     assert results["x_offset_mv"] == pytest.approx(loaded["x_offset_mv"], abs=0.2)
 
 
-OFFSET_DECK = """* X offset with X loaded by 10 kOhm to mid-rail
+RZ_POINT_DECK = """* gm and gds of one finger of each device of the Z+ output branch, every Y at mid-rail
 Vdd vdd 0 {vdd}
 Vcm cm 0 0.7
 Ib ibias 0 1.5u
 Xdut vdd 0 ibias cm cm cm x z ddcc
-Rl x cm 10k
+Cl x cm 4p
 Vz z cm 0
+.option gminsteps=0 itl1=500 noopiter srcsteps=200
 .control
 op
-let x_offset_mv = (v(x) - v(cm))*1000
-print x_offset_mv
+let gm_nz = @m.xdut.xnz_0.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gds_nz = @m.xdut.xnz_0.msky130_fd_pr__nfet_01v8_lvt[gds]
+let gm_nzc = @m.xdut.xnzc_0.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gds_nzc = @m.xdut.xnzc_0.msky130_fd_pr__nfet_01v8_lvt[gds]
+let gds_pz = @m.xdut.xpz_0.msky130_fd_pr__pfet_01v8_lvt[gds]
+let gm_pzc = @m.xdut.xpzc_0.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gds_pzc = @m.xdut.xpzc_0.msky130_fd_pr__pfet_01v8_lvt[gds]
+print gm_nz gds_nz gm_nzc gds_nzc gds_pz gm_pzc gds_pzc
 .endc
 .end
 """

@@ -8,18 +8,33 @@ Cl x xl 4p
 Vl xl cm 0
 Vz z cm 0
 
+* Convergence aid: the operating point goes straight to source stepping in 200 fixed steps,
+* which ramps the supplies as at power-up. A direct attempt, gmin stepping, a shunt at every
+* node or adaptive source stepping can take the kit's xhigh_po body expression far outside
+* the supply, where it overflows or settles on a false solution.
+.option gminsteps=0 itl1=500 noopiter srcsteps=200
+
 .control
 op
 let idd_ua = -i(vdd)*1e6
 let x_offset_mv = (v(x)-v(cm))*1000
 let z_error_ua = -i(vz)*1e6
 print idd_ua x_offset_mv z_error_ua
-print v(xdut.a) v(xdut.b) v(xdut.ta) v(xdut.tb) v(xdut.xc) v(xdut.xp) v(xdut.vnc) v(xdut.vpc) v(ibias)
+print v(xdut.a) v(xdut.b) v(xdut.fa) v(xdut.fb) v(xdut.sa1) v(xdut.sb1) v(xdut.xc) v(xdut.xp) v(xdut.vnc) v(xdut.vpc) v(xdut.vnt) v(xdut.vpf)
 ac dec 50 1e4 2e9
 let phase = 180/pi*cph(v(x))
 meas ac bw_hz when vdb(x)=-3.0103
 meas ac beta_phase_tt_deg find phase at=4e6
 meas ac beta_phase_ss_deg find phase at=5.4e6
+* the loop read back from the closed response, beta = T/(1 + T): a second reading of
+* the crossover and margin that the opened-loop bench gives
+let loop = v(x)/(1 - v(x))
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac crossover_closed_hz when loop_db=0
+meas ac crossover_closed_phase find loop_phase at=crossover_closed_hz
+let phase_margin_closed_deg = 180 + crossover_closed_phase
+print phase_margin_closed_deg
 let alpha = i(vz)/i(vl)
 let alpha_phase = 180/pi*cph(alpha)
 meas ac alpha_phase_tt_deg find alpha_phase at=4e6

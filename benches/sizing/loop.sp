@@ -10,6 +10,12 @@ Lb x xf 1e6
 Cb xf xt 1
 Vt xt 0 dc 0 ac 1
 
+* Convergence aid: the operating point goes straight to source stepping in 200 fixed steps,
+* which ramps the supplies as at power-up. A direct attempt, gmin stepping, a shunt at every
+* node or adaptive source stepping can take the kit's xhigh_po body expression far outside
+* the supply, where it overflows or settles on a false solution.
+.option gminsteps=0 itl1=500 noopiter srcsteps=200
+
 .control
 ac dec 50 1e4 2e9
 let gain = -v(x)/v(xf)

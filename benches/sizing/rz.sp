@@ -7,6 +7,12 @@ Cl x cm 4p
 Vz z zs dc 0
 Vzs zs 0 dc 0.7 ac 1
 
+* Convergence aid: the operating point goes straight to source stepping in 200 fixed steps,
+* which ramps the supplies as at power-up. A direct attempt, gmin stepping, a shunt at every
+* node or adaptive source stepping can take the kit's xhigh_po body expression far outside
+* the supply, where it overflows or settles on a false solution.
+.option gminsteps=0 itl1=500 noopiter srcsteps=200
+
 .control
 ac lin 3 1e3 3e3
 let rz = 1/abs(real(i(vz)))

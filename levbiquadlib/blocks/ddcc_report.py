@@ -4,22 +4,43 @@ from __future__ import annotations
 
 import cmath
 import math
+import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import spice
 from ..gmid import Tables
+from ..units import QuantityError
 from .ddcc import NFET, PFET, Budget, Sizing, size
 
-BENCHES = Path(__file__).resolve().parents[2] / "benches" / "sizing"
+ROOT = Path(__file__).resolve().parents[2]
+BENCHES = ROOT / "benches" / "sizing"
+CORNERS = ("tt", "ss", "ff")
 F0 = {"tt": 4.0e6, "ss": 5.4e6, "ff": 3.1e6}
+# gmbs/gm of the native input device at its operating point (source about 0.67 V above
+# its body, 0.375 uA a finger), read from the kit's operating point at tt: 0.146
+NATIVE_ETA = 0.15
 
 
 def hand(sizing: Sizing, budget: Budget, tables: Tables) -> dict[str, float]:
-    """Two-pole loop (X with the load, node a with its own capacitance) and r_z from gds."""
+    """Two-pole loop (X with the load, node a with its own capacitance), the pair's gm ratio and r_z from gds."""
     notes = sizing.notes
-    gm_pair, gm_sink, cap_a, r_a = notes["gm_pair"], notes["gm_sink"], notes["cap_a"], notes["r_a"]
-    crossover = gm_pair * r_a * gm_sink / (2 * budget.c_load)
+    gm_sink, cap_a, r_a = notes["gm_sink"], notes["cap_a"], notes["r_node_a"]
+    # Node a as the report takes it, finer than the sizing's own figure: the sources of
+    # the native pair move with the signal, so the body raises the degeneration by
+    # (1 + eta); and the fold source's own conductance takes part of each drain current
+    # from the cascode.
+    i_cascode = sizing.i_fold - 2 * sizing.i_tail
+    fold_cascode = tables.curve(PFET, "tt", sizing.wpc, sizing.lpc).at_density(
+        i_cascode / sizing.fold_cascode / sizing.wpc)
+    fold_source = tables.curve(PFET, "tt", sizing.wf, sizing.lf).at_density(sizing.i_fold / sizing.fold / sizing.wf)
+    gm_cascode = fold_cascode["gm_id"] * i_cascode
+    gds_fold = fold_source["gds_id"] * sizing.i_fold
+    share = gm_cascode / (gm_cascode + gds_fold)
+    g_side = share / (sizing.r_degen * (1 + NATIVE_ETA) + 2 / notes["gm_native"])
+    gm_a = 2 * g_side
+    crossover = gm_a * r_a * gm_sink / budget.c_load
     pole_a = 1 / (r_a * cap_a)
     margin = 90 - math.degrees(math.atan(crossover / pole_a))
 
@@ -35,7 +56,11 @@ def hand(sizing: Sizing, budget: Budget, tables: Tables) -> dict[str, float]:
         else:
             high = middle
 
-    # r_z: each cascoded side is gm/gds of the cascode times ro of the source under it
+    # beta into 10 kOhm: the loop gain with X loaded by 10 kOhm alone
+    gain_10k = gm_a * r_a * gm_sink * 10e3
+    beta_10k = gain_10k / (1 + gain_10k)
+
+    # r_z: each cascoded side is gm/gds of the cascode times ro of the device under it
     per_n = sizing.i_out / sizing.sink
     main_n = tables.curve(NFET, "tt", sizing.wn, sizing.ln).at_density(per_n / sizing.wn)
     cas_n = tables.curve(NFET, "tt", sizing.wnc, sizing.lnc).at_density(per_n / sizing.wnc)
@@ -46,58 +71,71 @@ def hand(sizing: Sizing, budget: Budget, tables: Tables) -> dict[str, float]:
     ro_p = 1 / (main_p["gds_id"] * sizing.i_out)
     side_n = cas_n["gm_id"] / cas_n["gds_id"] * ro_n
     side_p = cas_p["gm_id"] / cas_p["gds_id"] * ro_p
-    # DDCC2 at half bias into 10 kOhm: both gm halve and the replica's 1/gm doubles
-    replica = r_a - notes["triode"]
-    gain_10k = (gm_pair / 2) * (notes["triode"] + 2 * replica) / 2 * (gm_sink / 2) * 10e3
     return {
-        "loop_dc_10k_half_db": 20 * math.log10(gain_10k),
         "crossover_hz": crossover / (2 * math.pi),
         "pole_a_hz": pole_a / (2 * math.pi),
         "phase_margin_deg": margin,
         "bw_hz": low,
         "beta_phase_tt_deg": math.degrees(cmath.phase(closed(4e6))),
         "beta_phase_ss_deg": math.degrees(cmath.phase(closed(5.4e6))),
+        "beta_10k": beta_10k,
+        "pair_gm_us": g_side * 1e6,
+        "node_a_gain": gm_a * r_a,
+        "fold_share": share,
         "rz_mid_ohm": side_n * side_p / (side_n + side_p),
     }
 
 
-def simulate(sizing: Sizing, corner: str, folder: Path) -> dict[str, dict[str, float]]:
-    """Schematic-level runs of the follower, loop and r_z benches for both cells and half-scale DDCC2."""
+def _opened(netlist: str) -> str:
+    """The plus cell with the X gate of the feedback pair brought out as XF."""
+    lines = []
+    for line in netlist.splitlines():
+        fields = line.split()
+        if line.startswith(".subckt"):
+            line += " XF"
+        elif fields and fields[0].startswith("XM4_") and fields[2] == "X":
+            fields[2] = "XF"
+            line = " ".join(fields)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def simulate(sizing: Sizing, corner: str, folder: Path, swing: bool = True) -> dict[str, dict[str, float]]:
+    """Schematic-level runs of the sizing benches for both cells, and the swing benches for ddcc_minus."""
+    folder.mkdir(parents=True, exist_ok=True)
     plus = folder / "ddcc.spice"
     minus = folder / "ddcc_minus.spice"
     opened = folder / "ddcc_open.spice"
     plus.write_text(sizing.netlist("ddcc", "plus"))
     minus.write_text(sizing.netlist("ddcc_minus", "minus"))
-    lines = []
-    for line in sizing.netlist("ddcc_open", "plus").splitlines():
-        fields = line.split()
-        if line.startswith(".subckt"):
-            line += " XF"
-        elif fields and fields[0].startswith("X") and fields[2] == "X":
-            fields[2] = "XF"
-            line = " ".join(fields)
-        lines.append(line)
-    opened.write_text("\n".join(lines) + "\n")
+    opened.write_text(_opened(sizing.netlist("ddcc_open", "plus")))
 
-    def bench(name):
-        return (BENCHES / f"{name}.sp").read_text()
+    def bench(name, where=BENCHES):
+        return (where / f"{name}.sp").read_text()
 
-    cap = "Cl x cm 4p"
-    results = {}
-    for label, netlist, cell, ibias in (("ddcc", plus, "ddcc", sizing.ibias),
-                                        ("ddcc_minus", minus, "ddcc_minus", sizing.ibias),
-                                        ("ddcc at half bias", plus, "ddcc", sizing.ibias / 2)):
-        values = {"cell": cell, "ibias": ibias}
-        figures = spice.run(bench("follower"), [str(netlist)], corner, values, workdir=str(folder))
-        figures.update(spice.run(bench("rz"), [str(netlist)], corner, values, workdir=str(folder)))
-        if cell == "ddcc":
-            loop = {"cell": "ddcc_open", "ibias": ibias, "load": cap}
-            figures.update(spice.run(bench("loop"), [str(opened)], corner, loop, workdir=str(folder)))
-            resistive = {"cell": "ddcc_open", "ibias": ibias, "load": "Rl x cm 10k"}
-            extra = spice.run(bench("loop"), [str(opened)], corner, resistive, workdir=str(folder))
-            figures["phase_margin_10k_deg"] = extra["phase_margin_deg"]
-            figures["loop_dc_10k_db"] = extra["loop_dc_db"]
+    def run(deck, netlists, values=None):
+        return spice.run(deck, [str(n) for n in netlists], corner, values, workdir=str(folder))
+
+    results: dict[str, dict[str, float]] = {}
+    for label, netlist, cell in (("ddcc", plus, "ddcc"), ("ddcc_minus", minus, "ddcc_minus")):
+        values = {"cell": cell, "ibias": sizing.ibias}
+        figures = run(bench("follower"), [netlist], values)
+        figures.update(run(bench("rz"), [netlist], values))
+        figures.update(run(bench("margins"), [netlist], values))
         results[label] = figures
+    loop = {"cell": "ddcc_open", "ibias": sizing.ibias}
+    results["ddcc"].update(run(bench("loop"), [opened], dict(loop, load="Cl x cm 4p")))
+    # the cell is compensated by the 4 pF, so into 10 kOhm alone its loop may not
+    # even hold an operating point; that is reported, not hidden
+    try:
+        resistive = run(bench("loop"), [opened], dict(loop, load="Rl x cm 10k"))
+        results["ddcc"]["phase_margin_10k_deg"] = resistive["phase_margin_deg"]
+        results["ddcc"]["loop_dc_10k_db"] = resistive["loop_dc_db"]
+    except spice.SimulationError as error:
+        results["ddcc"]["loop_10k_failure"] = str(error).splitlines()[-1].strip()
+    results["ddcc_minus"].update(run(bench("ddcc_pair", ROOT / "benches"), [minus]))
+    if swing:
+        results["ddcc_minus"].update(run(bench("ddcc_swing", ROOT / "benches"), [minus]))
     return results
 
 
@@ -110,10 +148,14 @@ def _phases(corner: str, label: str, figures: dict) -> tuple[float, float]:
     return figures[f"beta_phase_{f0}_deg"], alpha
 
 
-def report(corners=("tt", "ss", "ff"), budget: Budget = Budget()) -> str:
+def report(corners=CORNERS, budget: Budget = Budget()) -> str:
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown or not corners:
+        raise QuantityError("corners", f"{','.join(unknown) or 'none'} is not a list of corners from {', '.join(CORNERS)}")
     tables = Tables()
     sizing = size(budget, tables)
     estimate = hand(sizing, budget, tables)
+    notes = sizing.notes
     out = []
     write = out.append
 
@@ -121,8 +163,8 @@ def report(corners=("tt", "ss", "ff"), budget: Budget = Budget()) -> str:
     write("generated by python -m levbiquadlib ddcc-report; do not edit")
     write("")
     write(f"Budget: {budget.vdd} V supply, {budget.vcm} V mid-rail, {budget.c_load * 1e12:g} pF on X, "
-          f"{budget.x_peak * 1e6:g} uA peak out of X, {budget.supply * 1e6:g} uA for the biquad "
-          f"with {budget.reserve * 100:g} % kept for ff and Monte Carlo.")
+          f"{budget.x_peak * 1e6:g} uA peak out of X, {budget.swing * 1e3:g} mV between the gates of a pair, "
+          f"{budget.supply * 1e6:g} uA for the biquad with {budget.reserve * 100:g} % kept for ff and Monte Carlo.")
     write("")
     write("Devices (fingers of W x L in um):")
     for variant in ("plus", "minus"):
@@ -130,6 +172,11 @@ def report(corners=("tt", "ss", "ff"), budget: Budget = Budget()) -> str:
         for group in sizing.groups(variant):
             write(f"    {group.name:4s} {group.model:14s} d={group.drain:5s} g={group.gate:5s} s={group.source:4s} "
                   f"{group.fingers:3d} x {group.w:g} x {group.l:g}")
+    write("  resistors (sky130_fd_pr__res_xhigh_po, straight strips):")
+    for resistor in sizing.resistors():
+        drawn = resistor.primitive("ddcc")
+        write(f"    {resistor.name:4s} {resistor.a:4s} to {resistor.b:4s} {resistor.ohms / 1e3:5.1f} kOhm, "
+              f"w {resistor.w:g} um, {drawn.units} strips of {drawn.l:g} um")
     write("")
     write("Branch currents as the mirror ratios set them (uA):")
     for variant in ("plus", "minus"):
@@ -137,31 +184,45 @@ def report(corners=("tt", "ss", "ff"), budget: Budget = Budget()) -> str:
         write(f"  {'ddcc' if variant == 'plus' else 'ddcc_minus'}: " +
               ", ".join(f"{name} {value * 1e6:.2f}" for name, value in branches.items()) +
               f"; sum {sizing.supply(variant) * 1e6:.1f}")
+    write(f"  tail {sizing.i_tail * 1e6:.2f} uA a device, fold {sizing.i_fold * 1e6:.2f} uA a side "
+          f"(cascode {(sizing.i_fold - 2 * sizing.i_tail) * 1e6:.2f} uA)")
     write("")
     write("Hand estimate from the tables (tt):")
-    write(f"  pair gm {sizing.notes['gm_pair'] * 1e6:.0f} uS a device, sink gm {sizing.notes['gm_sink'] * 1e6:.0f} uS, "
-          f"node a {sizing.notes['cap_a'] * 1e15:.0f} fF, R_a {sizing.notes['r_a'] / 1e3:.1f} kOhm "
-          f"(triode {sizing.notes['triode'] / 1e3:.1f} kOhm)")
+    write(f"  native gm {notes['gm_native'] * 1e6:.0f} uS a device, pair {estimate['pair_gm_us']:.1f} uS with "
+          f"{sizing.r_degen / 1e3:g} kOhm between the sources (body factor {1 + NATIVE_ETA:g} on it, fold cascode "
+          f"keeping {estimate['fold_share']:.2f} of each drain current), node a gain {estimate['node_a_gain']:.2f}, "
+          f"sink gm {notes['gm_sink'] * 1e6:.0f} uS, node a {notes['cap_a'] * 1e15:.0f} fF and "
+          f"{notes['r_node_a'] / 1e3:.1f} kOhm")
     write(f"  crossover {estimate['crossover_hz'] / 1e6:.1f} MHz, node-a pole {estimate['pole_a_hz'] / 1e6:.1f} MHz, "
           f"phase margin {estimate['phase_margin_deg']:.1f} deg, Y to X bandwidth {estimate['bw_hz'] / 1e6:.1f} MHz, "
-          f"beta phase {estimate['beta_phase_tt_deg']:.2f} deg at 4 MHz, r_z {estimate['rz_mid_ohm'] / 1e3:.0f} kOhm")
+          f"beta phase {estimate['beta_phase_tt_deg']:.2f} deg at 4 MHz, beta into 10 kOhm {estimate['beta_10k']:.3f}, "
+          f"r_z {estimate['rz_mid_ohm'] / 1e3:.0f} kOhm")
+    write("  The two-pole model leaves out the fold nodes and the load mirror's node b, so its phase margin is "
+          "the optimistic end; the simulated margin is checked against a second simulation instead.")
+    write(f"  load lifted by {sizing.r_load / 1e3:g} kOhm: node b at the sink's gate level "
+          f"({notes['vgs_sink']:.3f} V against {notes['vgs_load']:.3f} V of the load)")
     write("")
 
     rows = []
     with tempfile.TemporaryDirectory() as folder:
-        for corner in corners:
-            rows.append((corner, simulate(sizing, corner, Path(folder))))
+        with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+            runs = [pool.submit(simulate, sizing, corner, Path(folder) / corner, corner == "ss") for corner in corners]
+            for corner, job in zip(corners, runs):
+                print(f"ddcc-report: simulating {corner}", file=sys.stderr)
+                rows.append((corner, job.result()))
 
-    write("ngspice on the schematic, every Y at 0.7 V (Z held at 0.7 V, 4 pF on X unless noted):")
-    header = (f"  {'corner':6s} {'cell':18s} {'Idd uA':>7s} {'PM deg':>7s} {'fc MHz':>7s} {'BW MHz':>7s} "
+    write("ngspice on the schematic at the kit's device corners with typical resistors, every Y at 0.7 V")
+    write("(Z held at 0.7 V, 4 pF on X unless noted). Sign-off pairs ss with low and ff with high resistors.")
+    header = (f"  {'corner':6s} {'cell':11s} {'Idd uA':>7s} {'PM deg':>7s} {'fc MHz':>7s} {'BW MHz':>7s} "
               f"{'beta@f0':>8s} {'alpha@f0':>8s} {'rz kOhm':>8s} {'rz 0.45/0.95':>13s} {'Xoff mV':>8s}")
     write(header)
     for corner, results in rows:
-        for label, figures in results.items():
+        for label in ("ddcc", "ddcc_minus"):
+            figures = results[label]
             beta, alpha = _phases(corner, label, figures)
             pm = figures.get("phase_margin_deg")
             fc = figures.get("crossover_hz")
-            write(f"  {corner:6s} {label:18s} {figures['idd_ua']:7.1f} "
+            write(f"  {corner:6s} {label:11s} {figures['idd_ua']:7.1f} "
                   f"{(f'{pm:7.1f}' if pm is not None else '      -')} "
                   f"{(f'{fc / 1e6:7.1f}' if fc is not None else '      -')} "
                   f"{figures['bw_hz'] / 1e6:7.1f} "
@@ -170,35 +231,47 @@ def report(corners=("tt", "ss", "ff"), budget: Budget = Budget()) -> str:
     write("  beta@f0 and alpha@f0 are phases in degrees at the corner's f0 (4.0 MHz at tt and ff, 5.4 MHz at ss).")
     write("")
 
+    write("The input stage across the allpass swing (ddcc_minus, +-225 mV between the gates of each pair):")
+    for corner, results in rows:
+        figures = results["ddcc_minus"]
+        write(f"  {corner}: gm kept {figures['gm_kept_450']:.2f} / {figures['gm_kept_700']:.2f} / "
+              f"{figures['gm_kept_950']:.2f} at 0.45 / 0.7 / 0.95 V; least Vds - Vdsat of the tails "
+              f"{figures['tail_margin_450_mv']:.0f} mV at 0.45 V, of the native devices "
+              f"{figures['native_margin_950_mv']:.0f} mV at 0.95 V")
+    for corner, results in rows:
+        figures = results["ddcc_minus"]
+        if "thd_db" in figures:
+            write(f"  {corner} full-swing allpass transient, THD at X: {figures['thd_half_db']:.1f} / "
+                  f"{figures['thd_f0_db']:.1f} / {figures['thd_double_db']:.1f} dB at 0.5 / 1 / 2 times 5.4 MHz "
+                  f"(fundamental {figures['x_half_mv']:.0f} / {figures['x_f0_mv']:.0f} / {figures['x_double_mv']:.0f} mV)")
+    write("")
+
     write("The DDCCs as they sit in the biquad (simulated Idd, uA):")
     for corner, results in rows:
         ddcc1 = results["ddcc_minus"]["idd_ua"]
         ddcc3 = results["ddcc"]["idd_ua"]
-        ddcc2 = results["ddcc at half bias"]["idd_ua"]
-        total = ddcc1 + ddcc3 + ddcc2
-        write(f"  {corner}: DDCC1 (Z-) {ddcc1:.1f} + DDCC3 {ddcc3:.1f} + DDCC2 at half bias {ddcc2:.1f} = "
-              f"{total:.1f} against 300 ({300 - total:+.1f})")
-    write("  Each figure includes its own 1.5 uA (0.75 uA at half bias) IBIAS reference.")
+        left = budget.supply * (1 - budget.reserve) - (ddcc1 + ddcc3) * 1e-6
+        write(f"  {corner}: DDCC1 (Z-) {ddcc1:.1f} + DDCC3 {ddcc3:.1f} = {ddcc1 + ddcc3:.1f}, leaving "
+              f"{left * 1e6:.1f} for DDCC2 within {budget.supply * (1 - budget.reserve) * 1e6:.0f}")
+    write("  Each figure includes its own 1.5 uA IBIAS reference.")
     write("")
 
-    write("DDCC2 drives R4 = 10 kOhm and no capacitor at half bias (loop gain and phase margin):")
+    write("The same cell into R4 = 10 kOhm and no capacitor, as DDCC2 would see it:")
     for corner, results in rows:
-        figures = results["ddcc at half bias"]
+        figures = results["ddcc"]
+        if "loop_10k_failure" in figures:
+            write(f"  {corner}: the opened-loop run into 10 kOhm failed ({figures['loop_10k_failure']})")
+            continue
         gain = 10 ** (figures['loop_dc_10k_db'] / 20)
-        write(f"  {corner}: loop gain {figures['loop_dc_10k_db']:.1f} dB (beta about {gain / (1 + gain):.2f}), "
+        write(f"  {corner}: loop gain {figures['loop_dc_10k_db']:.1f} dB (beta about {gain / (1 + gain):.3f}), "
               f"phase margin {figures['phase_margin_10k_deg']:.1f} deg")
     write("")
 
     write("Phase budget of the notch (row 5), from the DDCC lags alone:")
     for corner, results in rows:
         beta, alpha_plus = _phases(corner, "ddcc", results["ddcc"])
-        _, alpha_minus = _phases(corner, "ddcc_minus", results["ddcc_minus"])
-        total = 2 * abs(beta) + abs(alpha_plus) + abs(alpha_minus)
+        beta_minus, alpha_minus = _phases(corner, "ddcc_minus", results["ddcc_minus"])
+        total = abs(beta) + abs(beta_minus) + abs(alpha_plus) + abs(alpha_minus)
         write(f"  {corner}: lag alone (alpha1, alpha3, beta12, beta31) {total:.1f} deg at f0, notch about "
               f"{-20 * math.log10(math.radians(total)):.1f} dB at Q = 1 against the 25 dB of row 5 (3 deg)")
-    write("")
-    widths = [results[label]["bw_hz"] / 1e6 for _, results in rows for label in ("ddcc", "ddcc_minus")]
-    write(f"The lag is what the 300 uA buys: the followers reach {min(widths):.0f} to {max(widths):.0f} MHz "
-          "where the notch alone,")
-    write("judged by lag, wants about 240 MHz. Rows 2 and 5 must be won with the knobs that cost no current.")
     return "\n".join(out) + "\n"

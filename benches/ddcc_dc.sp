@@ -1,0 +1,34 @@
+* DDCC X offset: every Y at mid-rail, X into 10 kOhm to mid-rail, Z held at mid-rail
+* x_offset_mv is V(X) - (V(Y1) - V(Y2) + V(Y3)) of ddcc in mV (row 6); the
+* ddcc_minus figure is printed beside it. IBIAS is drawn from VDD.
+* The operating point is reached by a supply ramp: VDD, the mid-rail and IBIAS
+* rise from zero in 1 us, and the offset is read at 3 us, settled. An operating
+* point sought directly can settle on a false solution with nodes outside the
+* supply. 4 pF across each load is the X load the cell is compensated for; it
+* keeps the loop from ringing through the ramp and changes no DC figure.
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Vcm cm 0 pwl(0 0 1u 0.7)
+Ibp ibp 0 pwl(0 0 1u 1.5u)
+Ibm ibm 0 pwl(0 0 1u 1.5u)
+Xplus vdd 0 ibp cm cm cm xp zp ddcc
+Xminus vdd 0 ibm cm cm cm xm zm ddcc_minus
+Rlp xp cm 10k
+Rlm xm cm 10k
+Clp xp cm 4p
+Clm xm cm 4p
+Vzp zp cm 0
+Vzm zm cm 0
+* Convergence aid: the operating point skips the direct attempt and goes to source stepping, which
+* ramps the supplies as at power-up. A direct attempt, gmin stepping or a shunt at every node can
+* settle this circuit on a false solution of the kit's models with nodes outside
+* the supply (the xhigh_po body turns negative far outside it).
+.option gminsteps=0 itl1=500 noopiter
+
+.control
+tran 10n 3u
+let offset_p = (v(xp) - v(cm))*1000
+let offset_m = (v(xm) - v(cm))*1000
+meas tran x_offset_mv find offset_p at=3u
+meas tran x_offset_minus_mv find offset_m at=3u
+.endc
+.end

@@ -1,0 +1,44 @@
+* DDCC headroom across the allpass swing: saturation margins of the tails and the native pairs
+* Y1 = VCM + vd/2 and Y2 = Y3 = VCM - vd/2, vd ramping over +-225 mV at common modes
+* 0.7, 0.45 and 0.95 V in turn, as in benches/ddcc_pair.sp. Each margin is the least
+* Vds - Vdsat of the first device of a pair and of its tail over one common mode.
+Vdd vdd 0 {vdd}
+Vcm cm 0 pwl(0 0.7 20u 0.7 25u 0.45 45u 0.45 55u 0.95 75u 0.95)
+Vd d 0 pwl(0 0 5u -0.225 15u 0.225 20u 0 25u 0 30u -0.225 40u 0.225 45u 0 55u 0 60u -0.225 70u 0.225 75u 0)
+E1 y1 cm d 0 0.5
+E2 y2 cm d 0 -0.5
+Ib ibias 0 {ibias}
+Xdut vdd 0 ibias y1 y2 y2 x z {cell}
+Cl x cm 4p
+Vz z cm 0
+* Convergence aid: the operating point goes straight to source stepping in 200 fixed steps,
+* which ramps the supplies as at power-up. A direct attempt, gmin stepping, a shunt at every
+* node or adaptive source stepping can take the kit's xhigh_po body expression far outside
+* the supply, where it overflows or settles on a false solution.
+.option gminsteps=0 itl1=500 noopiter srcsteps=200
+
+.control
+save all @m.xdut.xta1_0.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xta1_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xta2_0.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xta2_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xm1_0.msky130_fd_pr__nfet_03v3_nvt[vds] @m.xdut.xm1_0.msky130_fd_pr__nfet_03v3_nvt[vdsat]
++ @m.xdut.xm2_0.msky130_fd_pr__nfet_03v3_nvt[vds] @m.xdut.xm2_0.msky130_fd_pr__nfet_03v3_nvt[vdsat]
+tran 20n 75u 0 100n
+let t1 = @m.xdut.xta1_0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xta1_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let t2 = @m.xdut.xta2_0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xta2_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let n1 = @m.xdut.xm1_0.msky130_fd_pr__nfet_03v3_nvt[vds] - @m.xdut.xm1_0.msky130_fd_pr__nfet_03v3_nvt[vdsat]
+let n2 = @m.xdut.xm2_0.msky130_fd_pr__nfet_03v3_nvt[vds] - @m.xdut.xm2_0.msky130_fd_pr__nfet_03v3_nvt[vdsat]
+meas tran t1_450 min t1 from=25u to=45u
+meas tran t2_450 min t2 from=25u to=45u
+meas tran t1_950 min t1 from=55u to=75u
+meas tran t2_950 min t2 from=55u to=75u
+meas tran n1_450 min n1 from=25u to=45u
+meas tran n2_450 min n2 from=25u to=45u
+meas tran n1_950 min n1 from=55u to=75u
+meas tran n2_950 min n2 from=55u to=75u
+let tail_margin_450_mv = 1000*min(t1_450, t2_450)
+let tail_margin_950_mv = 1000*min(t1_950, t2_950)
+let native_margin_450_mv = 1000*min(n1_450, n2_450)
+let native_margin_950_mv = 1000*min(n1_950, n2_950)
+print tail_margin_450_mv tail_margin_950_mv native_margin_450_mv native_margin_950_mv
+.endc
+.end
