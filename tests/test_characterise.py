@@ -1,5 +1,6 @@
 import math
 import shutil
+import sys
 from pathlib import Path
 
 import pytest
@@ -8,12 +9,20 @@ from levbiquadlib import characterise
 from levbiquadlib.characterise import (LAG_BUDGET_DEG, RZ_LEAST_OHM, CharacterisationError, Tracking, Transfer,
                                        read_runs, table, tracking, worst)
 
-CASES = Path(__file__).parent / "cases" / "characterise"
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import characterise_cases  # noqa: E402
 
 
 @pytest.fixture(scope="module")
-def runs():
-    return read_runs(CASES)
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("characterise")
+    characterise_cases.main(folder)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def runs(cases):
+    return read_runs(cases)
 
 
 def make(corner="tt", lags=(1.0, 0.5, 10.0, 10.2), rz=1e6):
@@ -99,8 +108,8 @@ def test_unknown_corner_fails(runs):
         tracking(runs["tt"], "nokit")
 
 
-def test_garbled_log_fails(tmp_path):
-    shutil.copytree(CASES, tmp_path / "spec")
+def test_garbled_log_fails(cases, tmp_path):
+    shutil.copytree(cases, tmp_path / "spec")
     log = tmp_path / "spec" / "ddcc_char" / "tt" / "run.log"
     log.write_text(log.read_text().replace("beta1_p = 9.98e-01", "beta1_p = 9.98e-0l"))
     with pytest.raises(CharacterisationError, match="unreadable"):
@@ -120,8 +129,8 @@ def test_table_has_a_row_a_corner(runs):
     assert "21.80" in text and "420 (m_high)" in text
 
 
-def test_command_line(capsys, tmp_path):
-    assert characterise.main([str(CASES)]) == 0
+def test_command_line(cases, capsys, tmp_path):
+    assert characterise.main([str(cases)]) == 0
     out = capsys.readouterr().out
     assert "greatest lag 29.50 deg at ss" in out and "least r_z 420 kOhm at tt" in out
     assert characterise.main([str(tmp_path / "nothing")]) == 2
