@@ -26,6 +26,44 @@ Vzm zm cm 0
 
 .control
 tran 10n 3u
+* rails check (written by benches/sanity.py): every first-stage node of each
+* instance within the supply over the whole run; the kit's xhigh_po model has a
+* branch of negative resistance far outside it, and a run that lands there must
+* not pass
+let top_xplus = vecmax(v(xplus.a))
+let bottom_xplus = vecmin(v(xplus.a))
+let top_xplus = max(top_xplus, vecmax(v(xplus.b)))
+let bottom_xplus = min(bottom_xplus, vecmin(v(xplus.b)))
+let top_xplus = max(top_xplus, vecmax(v(xplus.fa)))
+let bottom_xplus = min(bottom_xplus, vecmin(v(xplus.fa)))
+let top_xplus = max(top_xplus, vecmax(v(xplus.fb)))
+let bottom_xplus = min(bottom_xplus, vecmin(v(xplus.fb)))
+let top_xplus = max(top_xplus, vecmax(v(xplus.sa1)))
+let bottom_xplus = min(bottom_xplus, vecmin(v(xplus.sa1)))
+let top_xplus = max(top_xplus, vecmax(v(xplus.sa2)))
+let bottom_xplus = min(bottom_xplus, vecmin(v(xplus.sa2)))
+let top_xplus = max(top_xplus, vecmax(v(xplus.sb1)))
+let bottom_xplus = min(bottom_xplus, vecmin(v(xplus.sb1)))
+let top_xplus = max(top_xplus, vecmax(v(xplus.sb2)))
+let bottom_xplus = min(bottom_xplus, vecmin(v(xplus.sb2)))
+let top_xminus = vecmax(v(xminus.a))
+let bottom_xminus = vecmin(v(xminus.a))
+let top_xminus = max(top_xminus, vecmax(v(xminus.b)))
+let bottom_xminus = min(bottom_xminus, vecmin(v(xminus.b)))
+let top_xminus = max(top_xminus, vecmax(v(xminus.fa)))
+let bottom_xminus = min(bottom_xminus, vecmin(v(xminus.fa)))
+let top_xminus = max(top_xminus, vecmax(v(xminus.fb)))
+let bottom_xminus = min(bottom_xminus, vecmin(v(xminus.fb)))
+let top_xminus = max(top_xminus, vecmax(v(xminus.sa1)))
+let bottom_xminus = min(bottom_xminus, vecmin(v(xminus.sa1)))
+let top_xminus = max(top_xminus, vecmax(v(xminus.sa2)))
+let bottom_xminus = min(bottom_xminus, vecmin(v(xminus.sa2)))
+let top_xminus = max(top_xminus, vecmax(v(xminus.sb1)))
+let bottom_xminus = min(bottom_xminus, vecmin(v(xminus.sb1)))
+let top_xminus = max(top_xminus, vecmax(v(xminus.sb2)))
+let bottom_xminus = min(bottom_xminus, vecmin(v(xminus.sb2)))
+let rails_ok = (top_xplus lt 1.6)*(bottom_xplus gt -0.2)*(top_xminus lt 1.6)*(bottom_xminus gt -0.2)
+print rails_ok
 let offset_p = (v(xp) - v(cm))*1000
 let offset_m = (v(xm) - v(cm))*1000
 meas tran x_offset_mv find offset_p at=3u

@@ -3,7 +3,7 @@ Design review table
 
 The findings of the design review of the biquad plan and of its later
 reviews, with what the project did about each and the test or run that
-covers it. Run S1 and the runs of the DDCC on the schematic are described in
+covers it. Runs S1 and S2 and the runs of the DDCC on the schematic are described in
 the DDCC document. "Not covered yet" means no test or run answers the
 finding so far.
 
@@ -21,21 +21,21 @@ finding so far.
        f0 -10 %, Q 0.79 and a 10 dB notch.
      - high
      - The native-input DDCC draws 105 µA (ddcc) and 119 µA (ddcc_minus) at
-       tt and follows with 31 to 34 MHz of Y-to-X bandwidth. The supply
+       tt and follows with 30 to 33 MHz of Y-to-X bandwidth. The supply
        analysis of the DDCC document shows that a lag of 0.6° per follower at
        the ss f0 needs about 16 times that bandwidth, so rows 2 and 5 cannot
        be bought with current under row 3. Knob A (a series capacitor at node
        a) was tried on the schematic and cuts the lag only by giving up the
        phase margin.
      - ddcc_ac and ddcc_char on the extracted cells in every sign-off run
-       (run S1 of the DDCC document), printed by make characterise; the knob
+       (run S2 of the DDCC document), printed by make characterise; the knob
        A figures from the follower deck of the sizing report.
    * - DR-2 The notch is set by phase
      - Four lags of 2.9° give a 14.8 dB notch.
      - high
      - Not fixed. The measured lag of alpha1, alpha3, beta12 and beta31 is
-       22.7° at tt, 32.5° at the ss f0 and 21.3° at ff (run S1), a notch of
-       about 5 to 9 dB at Q = 1. The lag is almost all beta.
+       24.2° at tt, 34.7° at the ss f0 and 22.8° at ff (run S2), a notch of
+       about 4 to 8 dB at Q = 1. The lag is almost all beta.
      - ddcc_ac in every sign-off run; levbiquadlib/characterise.py sums the
        lag and tests/test_characterise.py holds the notch against a hand
        value. Rows notch and notch_mc stay open.
@@ -43,7 +43,7 @@ finding so far.
      - A right-half-plane pair near 0.5 GHz passes the AC rows.
      - high
      - The sizing report gives the loop's phase margin with 4 pF on X: 43 to
-       46° over the corners (schematic). The margin of the opened loop agrees
+       50° over the corners (schematic). The margin of the opened loop agrees
        with the margin read back from the closed follower within 3°.
      - Sizing report; tests/test_ddcc.py (opened against closed loop). Rows
        stability and stability_mc are open until the biquad exists.
@@ -58,9 +58,9 @@ finding so far.
      - high
      - ddcc_minus feeds a quarter-size copy of the X sink from a 15 µA source
        into a cascoded NMOS diode, mirrored 1:4 into Z- against its own 30 µA
-       source. Over ±25 µA in 12.5 µA chords alpha of Z- stays within 0.979
-       and 0.995 at every corner, and alpha of Z+ within 0.986 and 0.998 (run
-       S1).
+       source. Over ±25 µA in 12.5 µA chords alpha of Z- stays within 0.978
+       and 0.995 at every corner, and alpha of Z+ within 0.985 and 0.998 (run
+       S2).
      - ddcc_alpha on the extracted cells in every sign-off run (stretch row
        ddcc_alpha prints it).
    * - DR-6 Inner swing and headroom
@@ -68,10 +68,10 @@ finding so far.
        saturation at a 0.6 V input.
      - high
      - Native NMOS input pairs (Vgs near 0 V) with split tails, so every Y
-       works from 0.45 to 0.95 V with the tails saturated (at least 235 mV of
+       works from 0.45 to 0.95 V with the tails saturated (at least 236 mV of
        Vds - Vdsat at ss, sizing report). The X and Z branches are cascoded
        on both sides and keep r_z at 377 kΩ or more at 0.95 V. Beta over 0.45
-       to 0.95 V with one Y swept alone is 0.90 to 1.08 at ss (run S1),
+       to 0.95 V with one Y swept alone is 0.95 to 1.04 at ss (run S2),
        because the pair then sees the whole sweep between its gates.
      - ddcc_char (beta flatness and r_z at three levels) in every sign-off
        run. The thd rows and the crossing runs are not built yet.
@@ -79,7 +79,7 @@ finding so far.
      - r_z = 100 kΩ gives f0 +9.8 % and a 20.4 dB notch.
      - high
      - Cascoded Z outputs: r_z is 1.00 to 1.02 MΩ at mid-rail and 377 to 463
-       kΩ at 0.95 V on both Z outputs at every corner (run S1), above the 250
+       kΩ at 0.95 V on both Z outputs at every corner (run S2), above the 250
        kΩ of the finding. The r_z term of the symbolic model comes with the
        theory.
      - ddcc_char in every sign-off run; characterise.py flags r_z under 250
@@ -89,10 +89,13 @@ finding so far.
      - Slow devices with high R and C pass, with low R and C they fail.
      - medium
      - The locked ss and ff corners pair the passives against the devices.
-       The pairing already bites the DDCC: at ss with low resistors the input
-       pairs keep only 0.43 of their gm at ±225 mV (row swing_gm), against
-       0.65 on the schematic with typical resistors.
-     - The corners of the locked limits in every sign-off run. The crossing
+       The pairing already bit the DDCC: at ss with low resistors the input
+       pairs of the first drawing kept only 0.43 of their gm at ±225 mV (row
+       swing_gm), against 0.65 on the schematic with typical resistors, and
+       the degeneration went from 26 to 30 kΩ. The sizing report now runs at
+       the same paired corners.
+     - The corners of the locked limits in every sign-off run and in the
+       sizing report; tests/test_spice.py holds the pairing. The crossing
        runs are not done yet.
    * - DR-9 Planted faults incomplete or missable
      - A deleted guard ring and a single opened via pass every check.
@@ -127,15 +130,14 @@ finding so far.
      - Each pair of DDCC1 sees 224 mV peak between its gates in the VM
        allpass at f0, and a weak-inversion pair stops following.
      - high
-     - Fixed for tt and ff, open at ss. The pairs are°enerated by 26 kΩ
-       between split tails, so they keep 0.62 (tt) and 0.72 (ff) of their
-       centre gm at ±225 mV, but 0.43 at ss with low resistors (run S1). The
-       full-swing allpass transient gives -39.5, -24.3 and -19.4 dB of THD at
-       X at 0.5, 1 and 2 times the ss f0 (tt), against -40 dB. Both rows are
-       printed, not gating, and both misses are listed here and in the DDCC
-       document, because signoff's locked pending list takes no new rows. A
-       30 kΩ°eneration gives 0.61 at ss on the schematic and costs 8 % of the
-       offset.
+     - Fixed for the gm, open for the distortion. The pairs are degenerated
+       by 30 kΩ between split tails and keep 0.70 (tt), 0.54 (ss) and 0.78
+       (ff) of their centre gm at ±225 mV (run S2), so row swing_gm passes.
+       The full-swing allpass transient gives -38.1, -23.5 and -19.3 dB of
+       THD at X at 0.5, 1 and 2 times the ss f0 (tt), against -40 dB. That
+       row is printed, not gating, and the miss is listed here and in the
+       DDCC document, because signoff's locked pending list takes no new
+       rows.
      - Project rows swing_gm (ddcc_pair) and swing_thd (ddcc_swing) in every
        sign-off run; the sizing report on the schematic. The thd_f0 stretch
        row comes with the biquad.
@@ -144,7 +146,7 @@ finding so far.
        dominant pole and IOUT oscillates while VOUT1 rings down.
      - high
      - Still open. The sizing report takes the cell's margin into 10 kΩ with
-       no capacitor: -63° at tt and -71° at ff, and the ss run of that bench
+       no capacitor: -59° at tt and -69° at ff, and the ss run of that bench
        fails (sizing report), so ddcc is unstable as DDCC2. DDCC2 must be a
        cell of its own, and the stability bench must read the lesser of VOUT1
        and IOUT, as the locked stability row now says.
@@ -154,8 +156,8 @@ finding so far.
      - At half bias into 10 kΩ the loop gain is about 14 dB, X2 = 0.84 N1,
        and IOUT is 1.5 dB low.
      - high
-     - Still open. ddcc into 10 kΩ has a loop gain of 15.3 dB at tt (beta
-       about 0.85), far from the 2 % that DDCC2 needs, and 46 µA of the
+     - Still open. ddcc into 10 kΩ has a loop gain of 14.7 dB at tt (beta
+       about 0.84), far from the 2 % that DDCC2 needs, and 46 µA of the
        supply is left for it at tt.
      - Sizing report. The TAM bench and a DC bench of DDCC2 into R4 are not
        built yet.
@@ -163,13 +165,17 @@ finding so far.
      - With node a held only by the loop, gmin stepping found non-physical
        operating points.
      - medium
-     - Every DC figure of the DDCC comes from a supply and IBIAS ramp or a
-       slow transient, and every operating point goes straight to source
-       stepping. Two Monte Carlo runs of a sizing change (longer fold
-       sources) each left one sample in a wrong state after the ramp, so that
-       change was dropped. Knob A would take node a's DC path away.
-     - ddcc_dc (ramp) in every sign-off run. The start-up row is not built
-       yet.
+     - Every transient bench of the DDCC starts from zero with the supplies
+       and IBIAS ramped, and every operating point goes straight to source
+       stepping. The kit's xhigh_po model has solutions far outside the
+       supply, and single runs landed there (one printed alpha = 0.365 with
+       mirror nodes at kilovolts), so each DDCC bench prints rails_ok and
+       project rows require it at every corner and in every Monte Carlo
+       sample of row 6. Knob A would take node a's DC path away.
+     - Rows rails_char, rails_ac, rails_alpha, rails_pair, rails_swing,
+       rails_dc and rails_dc_mc in every sign-off run; tests/test_ddcc.py
+       (the check just either side of the supply). The start-up row is not
+       built yet.
    * - DR-17 A lag outside the loop corrects one routing only
      - R1 drawn as a T deepens the VM notch but not the CM notch and breaks
        eqs. (1) to (9).
@@ -177,24 +183,24 @@ finding so far.
      - No element is added to one input path. The only lead tried (knob A)
        sits inside the follower loop.
      - The proof's comparison of every routing, not built yet.
-   * - DR-18 The°enerated PMOS pair fails headroom off f0
+   * - DR-18 The degenerated PMOS pair fails headroom off f0
      - At ss the pairs of DDCC1 see common modes up to 0.855 V at 0.52 and
        1.93 times f0, above where their tails leave saturation.
      - medium
-     - The pairs are now native NMOS, and their tails keep at least 235 mV of
-       Vds - Vdsat at 0.45 V at ss, the native devices at least 75 mV at 0.95
-       V (sizing report). The swing transient runs at 0.5, 1 and 2 times the
-       ss f0.
+     - The pairs are now native NMOS, and their tails keep at least 236 mV of
+       Vds - Vdsat at 0.45 V at ss, the native devices at least 73 mV at 0.95
+       V at ff (sizing report). The swing transient runs at 0.5, 1 and 2
+       times the ss f0.
      - ddcc_swing and ddcc_pair in every sign-off run; the margins deck of
        the sizing report.
    * - DR-19 The biquad oscillates, and stability pulls against the notch
      - The first DDCC's extracted cells in the network grow a 121 MHz mode
        into a 45.6 MHz limit cycle.
      - high
-     - Not built yet. The DDCC's own loop has 43 to 46° of margin with 4 pF,
+     - Not built yet. The DDCC's own loop has 43 to 50° of margin with 4 pF,
        and its beta and alpha are measured out to 1 GHz for the loop analysis
-       (beta -28 to -30 dB at 100 MHz, alpha of Z- lagging 29 to 33° there,
-       run S1).
+       (beta -27 to -30 dB at 100 MHz, alpha of Z- lagging 29 to 33° there,
+       run S2).
      - ddcc_ac in every sign-off run. The stability rows, the start-up row
        and the theory's loop break are not built yet.
    * - DR-20 The locked table could not judge the second block
@@ -209,7 +215,8 @@ finding so far.
      - r_z of 20 R and 10 fF on X give 19.5 dB at ff.
      - high
      - Not built yet. The paper form's DDCC gives r_z of 377 kΩ at 0.95 V at
-       ff, below the 800 kΩ (80 R) that the integrating form asks for.
+       ff (run S2), below the 800 kΩ (80 R) that the integrating form asks
+       for.
      - Not covered yet.
    * - DR-22 The followers lose their compensation into 10 kΩ
      - The first DDCC peaks by 13 to 16 dB near 220 MHz into 10 kΩ.

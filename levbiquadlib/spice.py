@@ -6,10 +6,11 @@ import os
 import re
 import subprocess
 import tempfile
+import tomllib
 from pathlib import Path
 
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-CORNERS = {"tt": "tt", "ss": "ss", "ff": "ff"}
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "biquad.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(?:\s+at\s*=\s*\S+)?\s*$")
 
 
@@ -30,10 +31,41 @@ def parse_figures(text: str) -> dict[str, float]:
     return figures
 
 
+def corners(limits: Path = LIMITS) -> dict[str, dict]:
+    """The corners of the locked specification, with the resistor and capacitor corner each pairs."""
+    try:
+        table = tomllib.loads(limits.read_text())
+        found = {entry["name"]: entry for entry in table["corner"]}
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"{limits}: no corners to read ({error})") from None
+    return found
+
+
+def model_lines(corner: str) -> list[str]:
+    """The kit's model files for one corner of the specification, as signoff puts them together."""
+    known = corners()
+    if corner not in known:
+        raise SimulationError(f"unknown corner '{corner}'")
+    entry = known[corner]
+    process = entry["process"]
+    res, cap = entry.get("res", "nom"), entry.get("cap", "nom")
+    rescap = f"res_{'typical' if res == 'nom' else res}__cap_{'typical' if cap == 'nom' else cap}"
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice"]
+    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    switches = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+                ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for name in files:
+        if not (COMBINED / name).is_file():
+            raise SimulationError(f"corner '{corner}': the kit has no {name}")
+    return switches + [f".include {COMBINED / name}" for name in files] + [f".temp {entry.get('temp', 27)}"]
+
+
 def prepare(deck: str, netlists: list[str], corner: str = "tt", values: dict | None = None) -> str:
     """The bench deck with the corner's models and our netlists put in after its title line."""
-    if corner not in CORNERS:
-        raise SimulationError(f"unknown corner '{corner}'")
+    models = model_lines(corner)
     values = {"vdd": 1.4, **(values or {})}
     for key, value in values.items():
         deck = deck.replace("{" + key + "}", str(value))
@@ -41,7 +73,7 @@ def prepare(deck: str, netlists: list[str], corner: str = "tt", values: dict | N
     if leftover:
         raise SimulationError(f"deck needs values for {', '.join(sorted(set(leftover)))}")
     title, _, body = deck.partition("\n")
-    head = [f".lib {MODELS} {CORNERS[corner]}"]
+    head = models
     head += [f".include {Path(path).resolve()}" for path in netlists]
     return "\n".join([title, *head, body])
 

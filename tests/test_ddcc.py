@@ -142,7 +142,7 @@ def test_bad_variant_fails(sizing):
         sizing.groups("both")
 
 
-@pytest.mark.parametrize("curve", [2000.0, -2000.0])
+@pytest.mark.parametrize("curve", [1000.0, -1000.0])
 def test_alpha_bench_picks_least_and_greatest_chord(tmp_path, curve):
     standin = tmp_path / "standin.spice"
     standin.write_text((CASES / "alpha_standin.spice").read_text().replace("CURVE", repr(curve)))
@@ -223,3 +223,54 @@ print gm_nz gds_nz gm_nzc gds_nzc gds_pz gm_pzc gds_pzc
 .endc
 .end
 """
+
+
+RAILS_DECK = """* rails check on a stand-in with its first-stage nodes held by sources
+.subckt standin top bottom
+Va a 0 0.7
+Vb b 0 0.7
+Vfa fa 0 {top}
+Vfb fb 0 0.7
+Vsa1 sa1 0 0.7
+Vsa2 sa2 0 {bottom}
+Vsb1 sb1 0 0.7
+Vsb2 sb2 0 0.7
+.ends
+X1 t b standin
+.control
+op
+"""
+
+
+def _rails(tmp_path, top, bottom, instances=("x1",)):
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    from sanity import rails_check
+    deck = RAILS_DECK.replace("{top}", str(top)).replace("{bottom}", str(bottom))
+    deck += "\n".join(rails_check(list(instances))) + "\n.endc\n.end\n"
+    return spice.run(deck, [], workdir=str(tmp_path))["rails_ok"]
+
+
+@pytest.mark.parametrize("top, bottom, ok", [(1.59, 0.7, 1), (1.61, 0.7, 0), (0.7, -0.19, 1), (0.7, -0.21, 0)])
+def test_rails_check_just_either_side_of_the_supply(tmp_path, top, bottom, ok):
+    assert _rails(tmp_path, top, bottom) == ok
+
+
+def test_rails_check_of_a_missing_instance_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        _rails(tmp_path, 0.7, 0.7, instances=("x1", "x9"))
+
+
+@pytest.mark.parametrize("bench", ["ddcc_char", "ddcc_alpha", "ddcc_pair", "ddcc_dc", "ddcc_ac", "ddcc_swing"])
+def test_every_ddcc_bench_carries_the_rails_check(bench):
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    from sanity import rails_check
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    instances = re.findall(r"^let top_(\w+) = vecmax", text, re.M)
+    cells = [line.split()[0].lower() for line in text.splitlines() if line.startswith("X")]
+    assert instances and sorted(instances) == sorted(cells)
+    block = "\n".join(rails_check(instances))
+    assert block in text
+    # the check sits before any linearize, which would drop the node voltages
+    assert text.index(block) < text.find("linearize") or "linearize" not in text

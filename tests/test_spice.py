@@ -38,3 +38,40 @@ def test_missing_value_and_corner_fail():
         spice.prepare("* t\nX1 a b {cell}\n.end\n", [])
     with pytest.raises(spice.SimulationError, match="unknown corner"):
         spice.prepare("* t\n.end\n", [], corner="nokit")
+
+
+def test_corners_pair_the_passives_as_the_specification_does():
+    ss = "\n".join(spice.model_lines("ss"))
+    ff = "\n".join(spice.model_lines("ff"))
+    tt = "\n".join(spice.model_lines("tt"))
+    assert "parameters_fet_ss" in ss and "parameters_res_low" in ss and "res_low__cap_low.spice" in ss
+    assert "parameters_fet_ff" in ff and "parameters_res_high" in ff and "res_high__cap_high__lin" in ff
+    assert "parameters_res_nom" in tt and "res_typical__cap_typical.spice" in tt
+    assert "MC_MM_SWITCH=0" in tt
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(spice.SimulationError, match="unknown corner"):
+        spice.prepare("* t\n.end\n", [], "nokit")
+
+
+def test_missing_or_garbled_limits_fail(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no corners"):
+        spice.corners(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]]\nname = \n")
+    with pytest.raises(spice.SimulationError, match="no corners"):
+        spice.corners(garbled)
+    empty = tmp_path / "empty.toml"
+    empty.write_text("kind = \"analog\"\n")
+    with pytest.raises(spice.SimulationError, match="no corners"):
+        spice.corners(empty)
+
+
+def test_ss_runs_with_low_resistors(tmp_path):
+    deck = "* r\nV1 a 0 1\nX1 a 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=10\n.control\nop\nlet r_ohm = -1/i(v1)\nprint r_ohm\n.endc\n.end\n"
+    low = spice.run(deck, [], "ss", workdir=str(tmp_path))["r_ohm"]
+    typical = spice.run(deck, [], "tt", workdir=str(tmp_path))["r_ohm"]
+    high = spice.run(deck, [], "ff", workdir=str(tmp_path))["r_ohm"]
+    assert low / typical == pytest.approx(0.85, abs=0.02)
+    assert high / typical == pytest.approx(1.15, abs=0.02)

@@ -284,7 +284,7 @@ def _even(value: float, least: int = 2) -> int:
 
 
 def size(budget: Budget = Budget(), tables: Tables | None = None, *, i_tail: float = 6e-6,
-         i_cascode: float = 4.5e-6, linear: float = 0.156, gm_id_family: float = 12.0,
+         i_cascode: float = 4.5e-6, linear: float = 0.18, gm_id_family: float = 12.0,
          gm_id_sink: float = 15.0, drain_room_n: float = 0.20, drain_room_p: float = 0.30,
          pm_target: float = 75.0) -> Sizing:
     """Pick currents, finger counts, lengths and resistors for one DDCC from the budget."""

@@ -121,7 +121,10 @@ def simulate(sizing: Sizing, corner: str, folder: Path, swing: bool = True) -> d
         values = {"cell": cell, "ibias": sizing.ibias}
         figures = run(bench("follower"), [netlist], values)
         figures.update(run(bench("rz"), [netlist], values))
-        figures.update(run(bench("margins"), [netlist], values))
+        margins = run(bench("margins"), [netlist], values)
+        if margins.get("rails_ok") != 1:
+            raise spice.SimulationError(f"{cell} at {corner}: the margins run left the supply (rails_ok {margins.get('rails_ok')})")
+        figures.update(margins)
         results[label] = figures
     loop = {"cell": "ddcc_open", "ibias": sizing.ibias}
     results["ddcc"].update(run(bench("loop"), [opened], dict(loop, load="Cl x cm 4p")))
@@ -133,7 +136,10 @@ def simulate(sizing: Sizing, corner: str, folder: Path, swing: bool = True) -> d
         results["ddcc"]["loop_dc_10k_db"] = resistive["loop_dc_db"]
     except spice.SimulationError as error:
         results["ddcc"]["loop_10k_failure"] = str(error).splitlines()[-1].strip()
-    results["ddcc_minus"].update(run(bench("ddcc_pair", ROOT / "benches"), [minus]))
+    pair = run(bench("ddcc_pair", ROOT / "benches"), [minus])
+    if pair.get("rails_ok") != 1:
+        raise spice.SimulationError(f"ddcc_minus at {corner}: the pair run left the supply")
+    results["ddcc_minus"].update(pair)
     if swing:
         results["ddcc_minus"].update(run(bench("ddcc_swing", ROOT / "benches"), [minus]))
     return results
@@ -211,8 +217,8 @@ def report(corners=CORNERS, budget: Budget = Budget()) -> str:
                 print(f"ddcc-report: simulating {corner}", file=sys.stderr)
                 rows.append((corner, job.result()))
 
-    write("ngspice on the schematic at the kit's device corners with typical resistors, every Y at 0.7 V")
-    write("(Z held at 0.7 V, 4 pF on X unless noted). Sign-off pairs ss with low and ff with high resistors.")
+    write("ngspice on the schematic at the specification's corners (ss with low, ff with high resistors and")
+    write("capacitors), every Y at 0.7 V, Z held at 0.7 V and 4 pF on X unless noted:")
     header = (f"  {'corner':6s} {'cell':11s} {'Idd uA':>7s} {'PM deg':>7s} {'fc MHz':>7s} {'BW MHz':>7s} "
               f"{'beta@f0':>8s} {'alpha@f0':>8s} {'rz kOhm':>8s} {'rz 0.45/0.95':>13s} {'Xoff mV':>8s}")
     write(header)
