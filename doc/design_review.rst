@@ -58,9 +58,10 @@ finding so far.
      - high
      - ddcc_minus feeds a quarter-size copy of the X sink from a 15 µA source
        into a cascoded NMOS diode, mirrored 1:4 into Z- against its own 30 µA
-       source. Over ±25 µA in 12.5 µA chords alpha of Z- stays within 0.978
-       and 0.995 at every corner, and alpha of Z+ within 0.985 and 0.998 (run
-       S2).
+       source. Over ±25 µA in 12.5 µA chords alpha of Z- stays within 0.979
+       and 0.996 at every corner, and alpha of Z+ within 0.996 and 0.998 (run
+       S2), each chord read as the change of the Z current over the change of
+       the X current at the pins.
      - ddcc_alpha on the extracted cells in every sign-off run (stretch row
        ddcc_alpha prints it).
    * - DR-6 Inner swing and headroom
