@@ -172,7 +172,10 @@ finding so far.
        supply, and single runs landed there (one printed alpha = 0.365 with
        mirror nodes at kilovolts), so each DDCC bench prints rails_ok and
        project rows require it at every corner and in every Monte Carlo
-       sample of row 6. Knob A would take node a's DC path away.
+       sample of row 6. Knob A, and the replica-free versions tried for row
+       6, take node a's DC path away; one of them, with four times the first-
+       stage gate area, had not settled 2 us after the ramp (offsets of 10 to
+       94 mV at 3 us), so a start-up row must come with it.
      - Rows rails_char, rails_ac, rails_alpha, rails_pair, rails_swing,
        rails_dc and rails_dc_mc in every sign-off run; tests/test_ddcc.py
        (the check just either side of the supply). The start-up row is not
