@@ -11,6 +11,30 @@ from .mos import MosRow, interleave, unit_row
 STYLES = ("centroid", "interdigitated")
 
 
+def _check_fingers_and_style(pair) -> None:
+    fingers = count(pair.fingers, "fingers", lo=2, hi=64)
+    if fingers % 2:
+        raise QuantityError("fingers", f"{fingers} is odd; fingers come in pairs around a drain")
+    object.__setattr__(pair, "fingers", fingers)
+    if pair.style not in STYLES:
+        raise QuantityError("style", f"unknown style {pair.style!r} (one of {', '.join(STYLES)})")
+
+
+def _finish(pair, row, prefix: str) -> None:
+    for field in ("device", "w", "l"):
+        object.__setattr__(pair, field, getattr(row, field))
+    name = pair.name or f"{prefix}_{row.device}_w{tag(row.w)}_l{tag(row.l)}_m{pair.fingers}"
+    object.__setattr__(pair, "name", cell_name(name))
+
+
+def _units(fingers: int, style: str) -> list[int]:
+    """The A (0) and B (1) units in drawing order, two fingers a unit."""
+    units = fingers // 2
+    if style == "centroid":
+        return interleave([units, units])
+    return [i % 2 for i in range(2 * units)]
+
+
 @dataclass(frozen=True)
 class Pair(Primitive):
     """Devices A and B with a common source, `fingers` fingers of width w a side.
@@ -35,30 +59,16 @@ class Pair(Primitive):
     name: str | None = None
 
     def __post_init__(self):
-        set_ = object.__setattr__
-        fingers = count(self.fingers, "fingers", lo=2, hi=64)
-        if fingers % 2:
-            raise QuantityError("fingers", f"{fingers} is odd; fingers come in pairs around a drain")
-        set_(self, "fingers", fingers)
-        if self.style not in STYLES:
-            raise QuantityError("style", f"unknown style {self.style!r} (one of {', '.join(STYLES)})")
+        _check_fingers_and_style(self)
         nets = {}
         for field in ("gate_a", "gate_b", "drain_a", "drain_b", "source", "body"):
             nets[field] = net_name(getattr(self, field), field)
         if len(set(nets[f] for f in ("gate_a", "gate_b", "drain_a", "drain_b", "source"))) < 5:
             raise QuantityError("source", "the gates, drains and source must be five different nets")
-        row = self._row(self.device, self.w, self.l, "pair")
-        set_(self, "device", row.device)
-        set_(self, "w", row.w)
-        set_(self, "l", row.l)
-        name = self.name or f"pair_{row.device}_w{tag(row.w)}_l{tag(row.l)}_m{fingers}"
-        set_(self, "name", cell_name(name))
+        _finish(self, self._row(self.device, self.w, self.l, "pair"), "pair")
 
     def _units(self) -> list[int]:
-        units = self.fingers // 2
-        if self.style == "centroid":
-            return interleave([units, units])
-        return [i % 2 for i in range(2 * units)]
+        return _units(self.fingers, self.style)
 
     def _row(self, device, w, l, name) -> MosRow:
         diffusions, gates = unit_row(self._units(), self.source, [self.drain_a, self.drain_b],
@@ -106,13 +116,7 @@ class SplitPair(Primitive):
     name: str | None = None
 
     def __post_init__(self):
-        set_ = object.__setattr__
-        fingers = count(self.fingers, "fingers", lo=2, hi=64)
-        if fingers % 2:
-            raise QuantityError("fingers", f"{fingers} is odd; fingers come in pairs around a drain")
-        set_(self, "fingers", fingers)
-        if self.style not in STYLES:
-            raise QuantityError("style", f"unknown style {self.style!r} (one of {', '.join(STYLES)})")
+        _check_fingers_and_style(self)
         fields = ("gate_a", "gate_b", "drain_a", "drain_b", "source_a", "source_b", "body")
         seen: dict[str, str] = {}
         for field in fields:
@@ -122,18 +126,10 @@ class SplitPair(Primitive):
             if net in seen:
                 raise QuantityError(field, f"{net} is already {seen[net]}; the pair needs seven different nets")
             seen[net] = field
-        row = self._row(self.device, self.w, self.l, "split_pair")
-        set_(self, "device", row.device)
-        set_(self, "w", row.w)
-        set_(self, "l", row.l)
-        name = self.name or f"splitpair_{row.device}_w{tag(row.w)}_l{tag(row.l)}_m{fingers}"
-        set_(self, "name", cell_name(name))
+        _finish(self, self._row(self.device, self.w, self.l, "split_pair"), "splitpair")
 
     def _units(self) -> list[int]:
-        units = self.fingers // 2
-        if self.style == "centroid":
-            return interleave([units, units])
-        return [i % 2 for i in range(2 * units)]
+        return _units(self.fingers, self.style)
 
     def _row(self, device, w, l, name) -> MosRow:
         sources, drains, gates = (self.source_a, self.source_b), (self.drain_a, self.drain_b), (self.gate_a, self.gate_b)
