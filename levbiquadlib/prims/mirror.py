@@ -5,12 +5,12 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..units import QuantityError, ratio
-from .base import Primitive, cell_name, net_name, tag
-from .mos import MosRow, interleave, unit_row
+from .base import cell_name, net_name, tag
+from .mos import MosRow, RowPrimitive, interleave, unit_row
 
 
 @dataclass(frozen=True)
-class Mirror(Primitive):
+class Mirror(RowPrimitive):
     """Devices sized by `ratio` in two-finger units of width w, sharing gate and source.
 
     Entry 0 is the reference, whose drain is the gate net when `diode` is
@@ -74,13 +74,3 @@ class Mirror(Primitive):
         order = interleave(list(self.units))
         diffusions, gates = unit_row(order, self.source, list(self.drains), [self.gate] * len(self.drains))
         return MosRow(device, w, l, diffusions, gates, self.body, name=name, order=self.ports)
-
-    @property
-    def row(self) -> MosRow:
-        return self._row(self.device, self.w, self.l, self.name)
-
-    def devices(self):
-        return self.row.devices()
-
-    def drawing(self):
-        return self.row.drawing()

@@ -301,6 +301,20 @@ def interleave(counts: list[int]) -> list[int]:
     return [s for s in slots if s is not None]
 
 
+
+class RowPrimitive(Primitive):
+    """A primitive drawn as one MosRow, which its _row(device, w, l, name) builds."""
+
+    @property
+    def row(self) -> MosRow:
+        return self._row(self.device, self.w, self.l, self.name)
+
+    def devices(self):
+        return self.row.devices()
+
+    def drawing(self):
+        return self.row.drawing()
+
 def unit_row(order: list[int], source: str, drains: list[str], gates: list[str], dummies: bool = True):
     """Diffusions and gates for two-finger units in the given order of devices.
 

@@ -5,8 +5,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..units import QuantityError, count
-from .base import Primitive, cell_name, net_name, tag
-from .mos import MosRow, interleave, unit_row
+from .base import cell_name, net_name, tag
+from .mos import MosRow, RowPrimitive, interleave, unit_row
 
 STYLES = ("centroid", "interdigitated")
 
@@ -36,7 +36,7 @@ def _units(fingers: int, style: str) -> list[int]:
 
 
 @dataclass(frozen=True)
-class Pair(Primitive):
+class Pair(RowPrimitive):
     """Devices A and B with a common source, `fingers` fingers of width w a side.
 
     Fingers come in units of two around a drain, so `fingers` is even. The
@@ -79,19 +79,9 @@ class Pair(Primitive):
     def ports(self) -> tuple[str, ...]:
         return tuple(dict.fromkeys((self.drain_a, self.drain_b, self.gate_a, self.gate_b, self.source, self.body)))
 
-    @property
-    def row(self) -> MosRow:
-        return self._row(self.device, self.w, self.l, self.name)
-
-    def devices(self):
-        return self.row.devices()
-
-    def drawing(self):
-        return self.row.drawing()
-
 
 @dataclass(frozen=True)
-class SplitPair(Primitive):
+class SplitPair(RowPrimitive):
     """Devices A and B with a source each, for a pair degenerated between its sources.
 
     Every two-finger unit (source, gate, drain, gate, source) stands on a
@@ -144,13 +134,3 @@ class SplitPair(Primitive):
     @property
     def ports(self) -> tuple[str, ...]:
         return (self.drain_a, self.drain_b, self.gate_a, self.gate_b, self.source_a, self.source_b, self.body)
-
-    @property
-    def row(self) -> MosRow:
-        return self._row(self.device, self.w, self.l, self.name)
-
-    def devices(self):
-        return self.row.devices()
-
-    def drawing(self):
-        return self.row.drawing()
