@@ -6,13 +6,13 @@
 * vd = 0, the lesser of the two pairs, at a common mode of NNN mV; gm_kept is
 * the least of the three. A tail that leaves saturation shows as a collapse.
 * VDD, the mid-rail and IBIAS rise from zero in 1 us and settle until 5 us; then
-* vd ramps over +-225 mV at 0.7, 0.45 and 0.95 V in turn, and the common mode
+* vd ramps over +-260 mV at 0.7, 0.45 and 0.95 V in turn, and the common mode
 * moves with vd at zero. An operating point sought directly can settle on a
 * false solution with nodes outside the supply, and a slow ramp never leaves the
 * physical branch.
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vcm cm 0 pwl(0 0 1u 0.7 5u 0.7 25u 0.7 30u 0.45 50u 0.45 60u 0.95 80u 0.95)
-Vd d 0 pwl(5u 0 10u -0.225 20u 0.225 25u 0 30u 0 35u -0.225 45u 0.225 50u 0 60u 0 65u -0.225 75u 0.225 80u 0)
+Vd d 0 pwl(5u 0 10u -0.26 20u 0.26 25u 0 30u 0 35u -0.26 45u 0.26 50u 0 60u 0 65u -0.26 75u 0.26 80u 0)
 E1 y1 cm d 0 0.5
 E2 y2 cm d 0 -0.5
 Ib ib 0 pwl(0 0 1u 1.5u)
@@ -50,20 +50,22 @@ let bottom_xdut = min(bottom_xdut, vecmin(v(xdut.sb2)))
 let rails_ok = (top_xdut lt 1.6)*(bottom_xdut gt -0.2)
 print rails_ok
 linearize v(xdut.sa1) v(xdut.sa2) v(xdut.sb1) v(xdut.sb2)
-* vd moves 450 mV in 10 us on each rising ramp
-let ga = abs(deriv(v(xdut.sa1) - v(xdut.sa2)))/45e3
-let gb = abs(deriv(v(xdut.sb1) - v(xdut.sb2)))/45e3
-* the rising ramps cross vd = 0 at 15, 40 and 70 us; their ends are left out by 20 ns
-meas tran a700 min ga from=10.02u to=19.98u
-meas tran b700 min gb from=10.02u to=19.98u
+* vd moves 520 mV in 10 us on each rising ramp
+let ga = abs(deriv(v(xdut.sa1) - v(xdut.sa2)))/52e3
+let gb = abs(deriv(v(xdut.sb1) - v(xdut.sb2)))/52e3
+* the rising ramps cross vd = 0 at 15, 40 and 70 us and |vd| = 225 mV 4.3 us either
+* side; the ramp runs on to 260 mV so that the loop has settled from the turn, about
+* 0.7 us earlier, when the window opens (node a's capacitor leaves a slow tail there)
+meas tran a700 min ga from=10.7u to=19.3u
+meas tran b700 min gb from=10.7u to=19.3u
 meas tran a700_0 find ga at=15u
 meas tran b700_0 find gb at=15u
-meas tran a450 min ga from=35.02u to=44.98u
-meas tran b450 min gb from=35.02u to=44.98u
+meas tran a450 min ga from=35.7u to=44.3u
+meas tran b450 min gb from=35.7u to=44.3u
 meas tran a450_0 find ga at=40u
 meas tran b450_0 find gb at=40u
-meas tran a950 min ga from=65.02u to=74.98u
-meas tran b950 min gb from=65.02u to=74.98u
+meas tran a950 min ga from=65.7u to=74.3u
+meas tran b950 min gb from=65.7u to=74.3u
 meas tran a950_0 find ga at=70u
 meas tran b950_0 find gb at=70u
 let gm_kept_700 = min(a700/a700_0, b700/b700_0)

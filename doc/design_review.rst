@@ -3,8 +3,8 @@ Design review table
 
 The findings of the design review of the biquad plan and of its later
 reviews, with what the project did about each and the test or run that
-covers it. Runs S1 and S2 and the runs of the DDCC on the schematic are described in
-the DDCC document. "Not covered yet" means no test or run answers the
+covers it. Runs S2 and S4, R3 and the runs of the DDCC on the schematic are
+described in the DDCC document. "Not covered yet" means no test or run answers the
 finding so far.
 
 .. list-table::
@@ -20,30 +20,31 @@ finding so far.
      - At about 120 µA a DDCC the X pole with 4 pF sits near 20 MHz, giving
        f0 -10 %, Q 0.79 and a 10 dB notch.
      - high
-     - The native-input DDCC draws 105 µA (ddcc) and 119 µA (ddcc_minus) at
-       tt and follows with 30 to 33 MHz of Y-to-X bandwidth. The supply
-       analysis of the DDCC document shows that a lag of 0.6° per follower at
-       the ss f0 needs about 16 times that bandwidth, so rows 2 and 5 cannot
-       be bought with current under row 3. Knob A (a series capacitor at node
-       a) was tried on the schematic and cuts the lag only by giving up the
-       phase margin.
+     - The native-input DDCC draws 97 µA (ddcc) and 110 µA (ddcc_minus) at
+       tt and follows with 25 to 28 MHz of Y-to-X bandwidth (run S4). The
+       supply analysis of the DDCC document shows that a lag of 0.6° per
+       follower at the ss f0 needs about 16 times that bandwidth, so rows 2
+       and 5 cannot be bought with current under row 3. Knob A (a capacitor
+       behind node a's resistor) is now in the cells for row 6; over its
+       range it trades the lag against the phase margin and the peaking of
+       |beta| at f0, and no point of it closes the gap.
      - ddcc_ac and ddcc_char on the extracted cells in every sign-off run
-       (run S2 of the DDCC document), printed by make characterise; the knob
-       A figures from the follower deck of the sizing report.
+       (run S4), printed by make characterise; the knob A figures from the
+       follower deck of the sizing report.
    * - DR-2 The notch is set by phase
      - Four lags of 2.9° give a 14.8 dB notch.
      - high
      - Not fixed. The measured lag of alpha1, alpha3, beta12 and beta31 is
-       24.2° at tt, 34.7° at the ss f0 and 22.8° at ff (run S2), a notch of
-       about 4 to 8 dB at Q = 1. The lag is almost all beta.
+       25.9° at tt, 41.0° at the ss f0 and 23.3° at ff (run S4), a notch of
+       about 3 to 8 dB at Q = 1. The lag is almost all beta.
      - ddcc_ac in every sign-off run; levbiquadlib/characterise.py sums the
        lag and tests/test_characterise.py holds the notch against a hand
        value. Rows notch and notch_mc stay open.
    * - DR-3 An AC bench cannot see an oscillating loop
      - A right-half-plane pair near 0.5 GHz passes the AC rows.
      - high
-     - The sizing report gives the loop's phase margin with 4 pF on X: 43 to
-       50° over the corners (schematic). The margin of the opened loop agrees
+     - The sizing report gives the loop's phase margin with 4 pF on X: 38 to
+       49° over the corners (schematic, run R3). The margin of the opened loop agrees
        with the margin read back from the closed follower within 3°.
      - Sizing report; tests/test_ddcc.py (opened against closed loop). Rows
        stability and stability_mc are open until the biquad exists.
@@ -58,9 +59,9 @@ finding so far.
      - high
      - ddcc_minus feeds a quarter-size copy of the X sink from a 15 µA source
        into a cascoded NMOS diode, mirrored 1:4 into Z- against its own 30 µA
-       source. Over ±25 µA in 12.5 µA chords alpha of Z- stays within 0.979
-       and 0.996 at every corner, and alpha of Z+ within 0.996 and 0.998 (run
-       S2), each chord read as the change of the Z current over the change of
+       source. Over ±25 µA in 12.5 µA chords alpha of Z- stays within 0.975
+       and 0.998 at every corner, and alpha of Z+ within 0.999 and 1.000 (run
+       S4), each chord read as the change of the Z current over the change of
        the X current at the pins.
      - ddcc_alpha on the extracted cells in every sign-off run (stretch row
        ddcc_alpha prints it).
@@ -69,18 +70,18 @@ finding so far.
        saturation at a 0.6 V input.
      - high
      - Native NMOS input pairs (Vgs near 0 V) with split tails, so every Y
-       works from 0.45 to 0.95 V with the tails saturated (at least 236 mV of
-       Vds - Vdsat at ss, sizing report). The X and Z branches are cascoded
-       on both sides and keep r_z at 377 kΩ or more at 0.95 V. Beta over 0.45
-       to 0.95 V with one Y swept alone is 0.95 to 1.04 at ss (run S2),
+       works from 0.45 to 0.95 V with the tails saturated (at least 126 mV of
+       Vds - Vdsat at ss, run R3). The X and Z branches are cascoded
+       on both sides and keep r_z at 375 kΩ or more at 0.95 V. Beta over 0.45
+       to 0.95 V with one Y swept alone is 0.96 to 1.04 at ss (run S4),
        because the pair then sees the whole sweep between its gates.
      - ddcc_char (beta flatness and r_z at three levels) in every sign-off
        run. The thd rows and the crossing runs are not built yet.
    * - DR-7 Z output resistance
      - r_z = 100 kΩ gives f0 +9.8 % and a 20.4 dB notch.
      - high
-     - Cascoded Z outputs: r_z is 1.00 to 1.02 MΩ at mid-rail and 377 to 463
-       kΩ at 0.95 V on both Z outputs at every corner (run S2), above the 250
+     - Cascoded Z outputs: r_z is 0.97 to 1.00 MΩ at mid-rail and 375 to 459
+       kΩ at 0.95 V on both Z outputs at every corner (run S4), above the 250
        kΩ of the finding. The r_z term of the symbolic model comes with the
        theory.
      - ddcc_char in every sign-off run; characterise.py flags r_z under 250
@@ -101,13 +102,13 @@ finding so far.
    * - DR-9 Planted faults incomplete or missable
      - A deleted guard ring and a single opened via pass every check.
      - medium
-     - The Y2 half-width fault is written as a patch of the sizing code,
-       rebuilt with make views. It moves the offset to +22.8 mV on the
-       schematic at tt. signoff judges it only against a row that passes
-       without it, and offset_mc does not yet, so it is not listed in the
-       configuration. The other four faults are not built yet.
-     - tests/test_faults.py (the patch applies and moves the offset past 15
-       mV). The faults check of signoff once offset_mc passes.
+     - The Y2 half-width fault is a patch of the sizing code, rebuilt with
+       make views and listed in the configuration. In run S4 it moves all 40
+       samples of row 6 to +16.4 to +38.3 mV, and offset_mc fails under it
+       as the faults check requires. The other four faults are not built
+       yet.
+     - The faults check of every sign-off run; tests/test_faults.py (the
+       patch applies and moves the offset past 15 mV).
    * - DR-10 CI time mis-stated
      - 120 minutes planned against 60.
      - medium
@@ -132,9 +133,9 @@ finding so far.
        allpass at f0, and a weak-inversion pair stops following.
      - high
      - Fixed for the gm, open for the distortion. The pairs are degenerated
-       by 30 kΩ between split tails and keep 0.70 (tt), 0.54 (ss) and 0.78
-       (ff) of their centre gm at ±225 mV (run S2), so row swing_gm passes.
-       The full-swing allpass transient gives -38.1, -23.5 and -19.3 dB of
+       by 30 kΩ between split tails and keep 0.80 (tt), 0.68 (ss) and 0.87
+       (ff) of their centre gm at ±225 mV (run S4), so row swing_gm passes.
+       The full-swing allpass transient gives -36.4, -20.3 and -19.5 dB of
        THD at X at 0.5, 1 and 2 times the ss f0 (tt), against -40 dB. That
        row is printed, not gating, and the miss is listed here and in the
        DDCC document, because signoff's locked pending list takes no new
@@ -147,8 +148,8 @@ finding so far.
        dominant pole and IOUT oscillates while VOUT1 rings down.
      - high
      - Still open. The sizing report takes the cell's margin into 10 kΩ with
-       no capacitor: -59° at tt and -69° at ff, and the ss run of that bench
-       fails (sizing report), so ddcc is unstable as DDCC2. DDCC2 must be a
+       no capacitor: -7° at tt, -2° at ss and -6° at ff (run R3), so ddcc is
+       unstable as DDCC2. DDCC2 must be a
        cell of its own, and the stability bench must read the lesser of VOUT1
        and IOUT, as the locked stability row now says.
      - Sizing report (the 10 kΩ loop). The stability rows are open until the
@@ -157,9 +158,9 @@ finding so far.
      - At half bias into 10 kΩ the loop gain is about 14 dB, X2 = 0.84 N1,
        and IOUT is 1.5 dB low.
      - high
-     - Still open. ddcc into 10 kΩ has a loop gain of 14.7 dB at tt (beta
-       about 0.84), far from the 2 % that DDCC2 needs, and 46 µA of the
-       supply is left for it at tt.
+     - Still open. With node a's capacitor, ddcc into 10 kΩ has a loop gain
+       of 34 dB at tt (beta about 0.98 at DC, run R3) but no phase margin,
+       and 63 µA of the supply is left for DDCC2 at tt.
      - Sizing report. The TAM bench and a DC bench of DDCC2 into R4 are not
        built yet.
    * - DR-16 A node held only by a loop can start at the wrong point
@@ -172,14 +173,17 @@ finding so far.
        supply, and single runs landed there (one printed alpha = 0.365 with
        mirror nodes at kilovolts), so each DDCC bench prints rails_ok and
        project rows require it at every corner and in every Monte Carlo
-       sample of row 6. Knob A, and the replica-free versions tried for row
-       6, take node a's DC path away; one of them, with four times the first-
-       stage gate area, had not settled 2 us after the ramp (offsets of 10 to
-       94 mV at 3 us), so a start-up row must come with it.
+       sample of row 6. The cells now carry knob A for row 6. Node a keeps a
+       DC path through 860 kΩ to node b: with the capacitor alone, 2 of 40
+       Monte Carlo samples of the row-6 deck ended outside the supply. The
+       sizing decks start the first stage's nodes near their levels, because
+       source stepping alone once ended at 21 kV on node a's capacitor
+       (ddcc_minus at ff), and the margins deck runs with a 10 ns step limit,
+       because with 100 ns one ramp jumped onto that branch.
      - Rows rails_char, rails_ac, rails_alpha, rails_pair, rails_swing,
        rails_dc and rails_dc_mc in every sign-off run; tests/test_ddcc.py
-       (the check just either side of the supply). The start-up row is not
-       built yet.
+       (the check just either side of the supply). The start-up row of the
+       biquad is not built yet.
    * - DR-17 A lag outside the loop corrects one routing only
      - R1 drawn as a T deepens the VM notch but not the CM notch and breaks
        eqs. (1) to (9).
@@ -191,9 +195,9 @@ finding so far.
      - At ss the pairs of DDCC1 see common modes up to 0.855 V at 0.52 and
        1.93 times f0, above where their tails leave saturation.
      - medium
-     - The pairs are now native NMOS, and their tails keep at least 236 mV of
-       Vds - Vdsat at 0.45 V at ss, the native devices at least 73 mV at 0.95
-       V at ff (sizing report). The swing transient runs at 0.5, 1 and 2
+     - The pairs are now native NMOS, and their tails keep at least 126 mV of
+       Vds - Vdsat at 0.45 V at ss, the native devices at least 74 mV at 0.95
+       V at ff (run R3). The swing transient runs at 0.5, 1 and 2
        times the ss f0.
      - ddcc_swing and ddcc_pair in every sign-off run; the margins deck of
        the sizing report.
@@ -201,10 +205,10 @@ finding so far.
      - The first DDCC's extracted cells in the network grow a 121 MHz mode
        into a 45.6 MHz limit cycle.
      - high
-     - Not built yet. The DDCC's own loop has 43 to 50° of margin with 4 pF,
-       and its beta and alpha are measured out to 1 GHz for the loop analysis
-       (beta -27 to -30 dB at 100 MHz, alpha of Z- lagging 29 to 33° there,
-       run S2).
+     - Not built yet. The DDCC's own loop has 38 to 49° of margin with 4 pF
+       (run R3), and its beta and alpha are measured out to 1 GHz for the
+       loop analysis (beta -31 to -32 dB at 100 MHz, alpha of Z- lagging 24
+       to 28° there, run S4).
      - ddcc_ac in every sign-off run. The stability rows, the start-up row
        and the theory's loop break are not built yet.
    * - DR-20 The locked table could not judge the second block
@@ -218,8 +222,8 @@ finding so far.
    * - DR-21 Leads at f0 eat the integrating form's notch
      - r_z of 20 R and 10 fF on X give 19.5 dB at ff.
      - high
-     - Not built yet. The paper form's DDCC gives r_z of 377 kΩ at 0.95 V at
-       ff (run S2), below the 800 kΩ (80 R) that the integrating form asks
+     - Not built yet. The paper form's DDCC gives r_z of 375 kΩ at 0.95 V at
+       ff (run S4), below the 800 kΩ (80 R) that the integrating form asks
        for.
      - Not covered yet.
    * - DR-22 The followers lose their compensation into 10 kΩ

@@ -1,3 +1,4 @@
+import inspect
 import math
 import re
 from collections import Counter
@@ -85,12 +86,17 @@ def test_sizing_keeps_the_ratios(sizing):
     assert sizing.i_tail == pytest.approx(6e-6)
     # each fold side carries both its tails and a cascode current
     assert sizing.i_fold > 2 * sizing.i_tail
-    # the replica runs at the sink's current density, so node a rests where the sink needs it
-    assert sizing.replica_p * sizing.unit / sizing.replica_n == pytest.approx(sizing.i_out / sizing.sink)
+    # node a: the capacitor's zero with R_A lies the chosen factor below the crossover, and
+    # R_B holds the first stage's DC gain
+    notes = sizing.notes
+    crossover = notes["gm_a"] * sizing.r_a * notes["gm_sink"] / 4e-12
+    defaults = inspect.signature(size).parameters
+    assert sizing.r_a * notes["c_node_a"] * crossover == pytest.approx(defaults["zero_ratio"].default, rel=0.25)
+    assert notes["gm_a"] * sizing.r_b == pytest.approx(defaults["dc_gain"].default)
     # the degeneration sets the linear range of each pair
     assert sizing.r_degen * sizing.i_tail == pytest.approx(sizing.notes["linear"], rel=0.03)
     assert sizing.quarter * 4 == sizing.sink
-    for name in ("ref", "tail", "source", "replica_p", "sink", "load", "pair", "fold", "fold_ref"):
+    for name in ("ref", "tail", "source", "sink", "load", "pair", "fold", "fold_ref", "cap"):
         assert getattr(sizing, name) % 2 == 0, name
 
 
@@ -190,12 +196,12 @@ def test_sizing_figures_against_a_second_estimate(sizing, tmp_path):
     # alpha's lag: the X branch's own conductance against 4 pF, with r_x taken as r_z
     hand_alpha = -math.degrees(math.atan(1 / (2 * math.pi * 4e6 * 4e-12 * results["rz_mid_ohm"])))
     assert 0.68 < results["alpha_phase_tt_deg"] / hand_alpha < 1.42
-    # beta at DC: the error 1 - beta against 1/T0, T0 the hand gain to node a times the
-    # sink's gm into r_x (taken as r_z), with the two pairs alike (gm ratio 1)
+    # beta at DC: the slope of the slow ramp against the AC follower's gain at 10 kHz, a
+    # second simulation; node a integrates, so the loop gain leaves 1 - beta to the pairs'
+    # own gm ratio, which no hand figure resolves
     char = spice.run((ROOT / "benches" / "ddcc_char.sp").read_text(),
                      [str(tmp_path / "ddcc.spice"), str(tmp_path / "ddcc_minus.spice")], "tt", workdir=str(tmp_path))
-    loop_gain = estimate["node_a_gain"] * point["gm_nz"] * sizing.sink * results["rz_mid_ohm"]
-    assert 0.68 < (1 - char["beta1_p"]) * loop_gain < 1.42, (1 - char["beta1_p"]) * loop_gain
+    assert char["beta1_p"] == pytest.approx(results["beta_10khz"], abs=1e-3)
     # X offset: the follower's operating point against the row-6 bench, X into 10 kOhm
     loaded = spice.run((ROOT / "benches" / "ddcc_dc.sp").read_text(),
                        [str(tmp_path / "ddcc.spice"), str(tmp_path / "ddcc_minus.spice")], "tt", workdir=str(tmp_path))

@@ -13,6 +13,10 @@ Vz z cm 0
 * node or adaptive source stepping can take the kit's xhigh_po body expression far outside
 * the supply, where it overflows or settles on a false solution.
 .option gminsteps=0 itl1=500 noopiter srcsteps=200
+* The first stage's nodes start near their levels: source stepping alone ended on a false
+* solution of this kind once (ddcc_minus at ff, node ca at 21 kV).
+.nodeset v(xdut.a)=0.62 v(xdut.b)=0.62 v(xdut.ca)=0.62 v(xdut.l1)=0.09 v(xdut.l2)=0.09
++ v(xdut.sa1)=0.66 v(xdut.sa2)=0.66 v(xdut.sb1)=0.66 v(xdut.sb2)=0.66 v(xdut.fa)=1.12 v(xdut.fb)=1.12
 
 .control
 op
@@ -24,6 +28,7 @@ print v(xdut.a) v(xdut.b) v(xdut.fa) v(xdut.fb) v(xdut.sa1) v(xdut.sb1) v(xdut.x
 ac dec 50 1e4 2e9
 let phase = 180/pi*cph(v(x))
 meas ac bw_hz when vdb(x)=-3.0103
+meas ac beta_10khz find vm(x) at=1e4
 meas ac beta_phase_tt_deg find phase at=4e6
 meas ac beta_phase_ss_deg find phase at=5.4e6
 * the loop read back from the closed response, beta = T/(1 + T): a second reading of

@@ -15,6 +15,10 @@ Vt xt 0 dc 0 ac 1
 * node or adaptive source stepping can take the kit's xhigh_po body expression far outside
 * the supply, where it overflows or settles on a false solution.
 .option gminsteps=0 itl1=500 noopiter srcsteps=200
+* The first stage's nodes start near their levels: source stepping alone ended on a false
+* solution of this kind once (ddcc_minus at ff, node ca at 21 kV).
+.nodeset v(xdut.a)=0.62 v(xdut.b)=0.62 v(xdut.ca)=0.62 v(xdut.l1)=0.09 v(xdut.l2)=0.09
++ v(xdut.sa1)=0.66 v(xdut.sa2)=0.66 v(xdut.sb1)=0.66 v(xdut.sb2)=0.66 v(xdut.fa)=1.12 v(xdut.fb)=1.12
 
 .control
 ac dec 50 1e4 2e9

@@ -19,11 +19,11 @@ Vz z cm 0
 .option gminsteps=0 itl1=500 noopiter srcsteps=200
 
 .control
-save all @m.xdut.xta1_0.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xta1_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xta2_0.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xta2_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save all @m.xdut.xta1_0.msky130_fd_pr__{tail_model}[vds] @m.xdut.xta1_0.msky130_fd_pr__{tail_model}[vdsat]
++ @m.xdut.xta2_0.msky130_fd_pr__{tail_model}[vds] @m.xdut.xta2_0.msky130_fd_pr__{tail_model}[vdsat]
 + @m.xdut.xm1_0.msky130_fd_pr__nfet_03v3_nvt[vds] @m.xdut.xm1_0.msky130_fd_pr__nfet_03v3_nvt[vdsat]
 + @m.xdut.xm2_0.msky130_fd_pr__nfet_03v3_nvt[vds] @m.xdut.xm2_0.msky130_fd_pr__nfet_03v3_nvt[vdsat]
-tran 20n 80u 0 100n
+tran 20n 80u 0 10n
 * rails check (written by benches/sanity.py): every first-stage node of each
 * instance within the supply over the whole run; the kit's xhigh_po model has a
 * branch of negative resistance far outside it, and a run that lands there must
@@ -46,8 +46,8 @@ let top_xdut = max(top_xdut, vecmax(v(xdut.sb2)))
 let bottom_xdut = min(bottom_xdut, vecmin(v(xdut.sb2)))
 let rails_ok = (top_xdut lt 1.6)*(bottom_xdut gt -0.2)
 print rails_ok
-let t1 = @m.xdut.xta1_0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xta1_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let t2 = @m.xdut.xta2_0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xta2_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let t1 = @m.xdut.xta1_0.msky130_fd_pr__{tail_model}[vds] - @m.xdut.xta1_0.msky130_fd_pr__{tail_model}[vdsat]
+let t2 = @m.xdut.xta2_0.msky130_fd_pr__{tail_model}[vds] - @m.xdut.xta2_0.msky130_fd_pr__{tail_model}[vdsat]
 let n1 = @m.xdut.xm1_0.msky130_fd_pr__nfet_03v3_nvt[vds] - @m.xdut.xm1_0.msky130_fd_pr__nfet_03v3_nvt[vdsat]
 let n2 = @m.xdut.xm2_0.msky130_fd_pr__nfet_03v3_nvt[vds] - @m.xdut.xm2_0.msky130_fd_pr__nfet_03v3_nvt[vdsat]
 meas tran t1_450 min t1 from=30u to=50u

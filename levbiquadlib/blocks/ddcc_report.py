@@ -12,7 +12,7 @@ from pathlib import Path
 from .. import spice
 from ..gmid import Tables
 from ..units import QuantityError
-from .ddcc import NFET, PFET, Budget, Sizing, size
+from .ddcc import NATIVE, NFET, PFET, STRIP, Budget, Sizing, size
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches" / "sizing"
@@ -21,12 +21,34 @@ F0 = {"tt": 4.0e6, "ss": 5.4e6, "ff": 3.1e6}
 # gmbs/gm of the native input device at its operating point (source about 0.67 V above
 # its body, 0.375 uA a finger), read from the kit's operating point at tt: 0.146
 NATIVE_ETA = 0.15
+# junction capacitance of a diffusion, rough figures for the kit's n+ and p+ in their bodies
+CJ_AREA = 1.0e-15             # F/um2
+CJ_SIDE = 0.3e-15             # F/um
+
+
+def _swept(tables: Tables, model: str, w: float, l: float):
+    """The swept curve nearest in W and L to a device the tables do not hold."""
+    keys = [(cw, cl) for d, c, cw, cl in tables.curves if d == model and c == "tt"]
+    cw, cl = min(keys, key=lambda key: (abs(math.log(key[1] / l)), abs(math.log(key[0] / w))))
+    return tables.curve(model, "tt", cw, cl)
+
+
+def _falls_to(magnitude, level: float, low: float = 1e3, high: float = 1e10) -> float:
+    """Frequency where a falling magnitude reaches level, by bisection on a log scale."""
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if magnitude(middle) > level:
+            low = middle
+        else:
+            high = middle
+    return low
 
 
 def hand(sizing: Sizing, budget: Budget, tables: Tables) -> dict[str, float]:
-    """Two-pole loop (X with the load, node a with its own capacitance), the pair's gm ratio and r_z from gds."""
+    """The loop (X with the load, node a with R_A, its capacitor and its own capacitance), the pair's
+    gm ratio and r_z from gds."""
     notes = sizing.notes
-    gm_sink, cap_a, r_a = notes["gm_sink"], notes["cap_a"], notes["r_node_a"]
+    gm_sink, cap_a, r_a, c_node_a = notes["gm_sink"], notes["cap_a"], notes["r_node_a"], notes["c_node_a"]
     # Node a as the report takes it, finer than the sizing's own figure: the sources of
     # the native pair move with the signal, so the body raises the degeneration by
     # (1 + eta); and the fold source's own conductance takes part of each drain current
@@ -34,30 +56,44 @@ def hand(sizing: Sizing, budget: Budget, tables: Tables) -> dict[str, float]:
     i_cascode = sizing.i_fold - 2 * sizing.i_tail
     fold_cascode = tables.curve(PFET, "tt", sizing.wpc, sizing.lpc).at_density(
         i_cascode / sizing.fold_cascode / sizing.wpc)
-    fold_source = tables.curve(PFET, "tt", sizing.wf, sizing.lf).at_density(sizing.i_fold / sizing.fold / sizing.wf)
+    fold_source = _swept(tables, PFET, sizing.wf, sizing.lf).at_density(sizing.i_fold / sizing.fold / sizing.wf)
     gm_cascode = fold_cascode["gm_id"] * i_cascode
-    gds_fold = fold_source["gds_id"] * sizing.i_fold
+    native = tables.curve(NATIVE, "tt", sizing.win, sizing.lin).at_density(sizing.i_tail / sizing.pair / sizing.win)
+    gds_fold = fold_source["gds_id"] * sizing.i_fold + 2 * native["gds_id"] * sizing.i_tail
     share = gm_cascode / (gm_cascode + gds_fold)
     g_side = share / (sizing.r_degen * (1 + NATIVE_ETA) + 2 / notes["gm_native"])
     gm_a = 2 * g_side
     crossover = gm_a * r_a * gm_sink / budget.c_load
     pole_a = 1 / (r_a * cap_a)
-    margin = 90 - math.degrees(math.atan(crossover / pole_a))
+    zero = 1 / (r_a * c_node_a)
+    # the load mirror carries half the signal, through the pole of its diode node b
+    load = tables.curve(NFET, "tt", sizing.wl, sizing.ll).at_density(i_cascode / sizing.load / sizing.wl)
+    gm_load = 1 / (1 / (load["gm_id"] * i_cascode) + sizing.r_load)
+    pole_b = gm_load / (2 * sizing.load * load["cgg_per_w"] * sizing.wl)
+
+    # each fold node: the cascode's gm against the drains of the natives and the fold source
+    # (a contact strip shared by two fingers) and the cascode's gate
+    def drains(w, fingers):
+        return fingers / 2 * (w * STRIP * CJ_AREA + 2 * (w + STRIP) * CJ_SIDE)
+
+    c_fold = drains(sizing.win, 2 * sizing.pair) + drains(sizing.wf, sizing.fold)
+    c_fold += 2 / 3 * sizing.fold_cascode * fold_cascode["cgg_per_w"] * sizing.wpc
+    pole_f = gm_cascode / c_fold
+
+    def loop(f):
+        s = 2j * math.pi * f
+        return (crossover / s * (1 + zero / s) / (1 + s / pole_a) / (1 + s / pole_f)
+                * (1 + 1 / (1 + s / pole_b)) / 2)
 
     def closed(f):
-        s = 2j * math.pi * f
-        return 1 / (1 + s / crossover + s * s / (crossover * pole_a))
+        return loop(f) / (1 + loop(f))
 
-    low, high = 1e5, 1e10
-    for _ in range(100):
-        middle = math.sqrt(low * high)
-        if abs(closed(middle)) > 1 / math.sqrt(2):
-            low = middle
-        else:
-            high = middle
+    unity = _falls_to(lambda f: abs(loop(f)), 1)
+    margin = 180 + math.degrees(cmath.phase(loop(unity)))
+    bandwidth = _falls_to(lambda f: abs(closed(f)), 1 / math.sqrt(2))
 
-    # beta into 10 kOhm: the loop gain with X loaded by 10 kOhm alone
-    gain_10k = gm_a * r_a * gm_sink * 10e3
+    # beta into 10 kOhm: the DC loop gain with X loaded by 10 kOhm alone
+    gain_10k = gm_a * (r_a + sizing.r_b) * gm_sink * 10e3
     beta_10k = gain_10k / (1 + gain_10k)
 
     # r_z: each cascoded side is gm/gds of the cascode times ro of the device under it
@@ -72,15 +108,18 @@ def hand(sizing: Sizing, budget: Budget, tables: Tables) -> dict[str, float]:
     side_n = cas_n["gm_id"] / cas_n["gds_id"] * ro_n
     side_p = cas_p["gm_id"] / cas_p["gds_id"] * ro_p
     return {
-        "crossover_hz": crossover / (2 * math.pi),
+        "crossover_hz": unity,
         "pole_a_hz": pole_a / (2 * math.pi),
+        "zero_a_hz": zero / (2 * math.pi),
+        "pole_b_hz": pole_b / (2 * math.pi),
+        "pole_fold_hz": pole_f / (2 * math.pi),
         "phase_margin_deg": margin,
-        "bw_hz": low,
+        "bw_hz": bandwidth,
         "beta_phase_tt_deg": math.degrees(cmath.phase(closed(4e6))),
         "beta_phase_ss_deg": math.degrees(cmath.phase(closed(5.4e6))),
         "beta_10k": beta_10k,
         "pair_gm_us": g_side * 1e6,
-        "node_a_gain": gm_a * r_a,
+        "node_a_gain": gm_a * (r_a + sizing.r_b),
         "fold_share": share,
         "rz_mid_ohm": side_n * side_p / (side_n + side_p),
     }
@@ -121,7 +160,7 @@ def simulate(sizing: Sizing, corner: str, folder: Path, swing: bool = True) -> d
         values = {"cell": cell, "ibias": sizing.ibias}
         figures = run(bench("follower"), [netlist], values)
         figures.update(run(bench("rz"), [netlist], values))
-        margins = run(bench("margins"), [netlist], values)
+        margins = run(bench("margins"), [netlist], dict(values, tail_model=sizing.tail_model))
         if margins.get("rails_ok") != 1:
             raise spice.SimulationError(f"{cell} at {corner}: the margins run left the supply (rails_ok {margins.get('rails_ok')})")
         figures.update(margins)
@@ -197,14 +236,15 @@ def report(corners=CORNERS, budget: Budget = Budget()) -> str:
     write(f"  native gm {notes['gm_native'] * 1e6:.0f} uS a device, pair {estimate['pair_gm_us']:.1f} uS with "
           f"{sizing.r_degen / 1e3:g} kOhm between the sources (body factor {1 + NATIVE_ETA:g} on it, fold cascode "
           f"keeping {estimate['fold_share']:.2f} of each drain current), node a gain {estimate['node_a_gain']:.2f}, "
-          f"sink gm {notes['gm_sink'] * 1e6:.0f} uS, node a {notes['cap_a'] * 1e15:.0f} fF and "
-          f"{notes['r_node_a'] / 1e3:.1f} kOhm")
-    write(f"  crossover {estimate['crossover_hz'] / 1e6:.1f} MHz, node-a pole {estimate['pole_a_hz'] / 1e6:.1f} MHz, "
-          f"phase margin {estimate['phase_margin_deg']:.1f} deg, Y to X bandwidth {estimate['bw_hz'] / 1e6:.1f} MHz, "
+          f"sink gm {notes['gm_sink'] * 1e6:.0f} uS, node a {notes['cap_a'] * 1e15:.0f} fF, "
+          f"{notes['r_node_a'] / 1e3:.1f} kOhm to its {notes['c_node_a'] * 1e12:.2f} pF capacitor and "
+          f"{sizing.r_b / 1e3:.0f} kOhm on to node b")
+    write(f"  crossover {estimate['crossover_hz'] / 1e6:.1f} MHz, node-a zero {estimate['zero_a_hz'] / 1e6:.2f} MHz, "
+          f"poles of node a {estimate['pole_a_hz'] / 1e6:.0f} MHz, the fold nodes {estimate['pole_fold_hz'] / 1e6:.0f} MHz "
+          f"and node b {estimate['pole_b_hz'] / 1e6:.0f} MHz (half the signal)")
+    write(f"  phase margin {estimate['phase_margin_deg']:.1f} deg, Y to X bandwidth {estimate['bw_hz'] / 1e6:.1f} MHz, "
           f"beta phase {estimate['beta_phase_tt_deg']:.2f} deg at 4 MHz, beta into 10 kOhm {estimate['beta_10k']:.3f}, "
           f"r_z {estimate['rz_mid_ohm'] / 1e3:.0f} kOhm")
-    write("  The two-pole model leaves out the fold nodes and the load mirror's node b, so its phase margin is "
-          "the optimistic end; the simulated margin is checked against a second simulation instead.")
     write(f"  load lifted by {sizing.r_load / 1e3:g} kOhm: node b at the sink's gate level "
           f"({notes['vgs_sink']:.3f} V against {notes['vgs_load']:.3f} V of the load)")
     write("")
