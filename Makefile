@@ -3,7 +3,7 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG = signoff/biquad.toml
 CORNERS = tt ss ff
 
-.PHONY: views netlists drc lvs pex signoff test sizing alpha characterise gmid clean
+.PHONY: views netlists drc lvs pex signoff test sizing alpha characterise proof gmid clean
 
 views:
 	$(PYTHON) -m levbiquadlib views -o build
@@ -36,6 +36,10 @@ alpha: views
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) ddcc_alpha --corner $$corner || exit 1; done
 
 # alpha, beta, r_z and the lag at f0 from the last sign-off run's benches
+# the ideal network in ngspice against the sympy model, and the G1 and beta13 sensitivities
+proof:
+	$(PYTHON) -m levbiquadlib proof
+
 characterise:
 	$(PYTHON) -m levbiquadlib characterise build/signoff/biquad/spec
 

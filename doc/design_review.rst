@@ -4,7 +4,7 @@ Design review table
 The findings of the design review of the biquad plan and of its later
 reviews, with what the project did about each and the test or run that
 covers it. Runs S2 and S4, R3 and the runs of the DDCC on the schematic are
-described in the DDCC document. "Not covered yet" means no test or run answers the
+described in the DDCC document, run P1 in the theory document. "Not covered yet" means no test or run answers the
 finding so far.
 
 .. list-table::
@@ -82,11 +82,13 @@ finding so far.
      - high
      - Cascoded Z outputs: r_z is 0.97 to 1.00 MΩ at mid-rail and 375 to 459
        kΩ at 0.95 V on both Z outputs at every corner (run S4), above the 250
-       kΩ of the finding. The r_z term of the symbolic model comes with the
-       theory.
+       kΩ of the finding. The symbolic model carries r_z at N1 and N3: at N1
+       it adds to G1 in the poles only and fills the notch, at N3 it stands
+       beside R2 in the zero as in the poles and only retunes f0 and Q.
      - ddcc_char in every sign-off run; characterise.py flags r_z under 250
        kΩ; tests/test_ddcc.py holds the AC figure against a DC slope run and
-       against the cascode formula on the operating point's gm and gds.
+       against the cascode formula on the operating point's gm and gds;
+       tests/test_theory.py holds where r_z enters the model.
    * - DR-8 Corners paired to hide the worst case
      - Slow devices with high R and C pass, with low R and C they fail.
      - medium
@@ -118,10 +120,13 @@ finding so far.
      - f0 as a grid maximum, wrapped phase, mult-only replicas, negative Idd.
      - medium
      - The DDCC benches read phase with cph, so the lag of alpha at 1 GHz
-       prints as -120° and not wrapped. The vm and supply benches come with
-       the biquad.
-     - ddcc_ac in every sign-off run. The vm and supply definitions are not
-       covered yet.
+       prints as -120° and not wrapped. The proof reads f0 as the geometric
+       mean of the bandpass's -3 dB points on the ideal network, and G1 up
+       1 % moves it by +0.4988 %, the sympy value (run P1). The vm and
+       supply benches come with the biquad.
+     - ddcc_ac in every sign-off run; tests/test_proof.py (the G1 and beta13
+       sensitivities, and a hand bandpass for the f0 and Q reading). The vm
+       and supply definitions are not covered yet.
    * - DR-12 Bent resistors extract long
      - A serpentine extracts about 20 % high.
      - low
@@ -190,7 +195,10 @@ finding so far.
      - high
      - No element is added to one input path. The only lead tried (knob A)
        sits inside the follower loop.
-     - The proof's comparison of every routing, not built yet.
+     - tests/test_theory.py and tests/test_proof.py hold every routing of the
+       ideal network to eqs. (1) to (9) (run P1: within 2.6e-7 dB and
+       2.4e-7°). The same comparison on the transistor-level block waits for
+       the biquad.
    * - DR-18 The degenerated PMOS pair fails headroom off f0
      - At ss the pairs of DDCC1 see common modes up to 0.855 V at 0.52 and
        1.93 times f0, above where their tails leave saturation.

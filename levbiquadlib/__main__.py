@@ -1,4 +1,4 @@
-"""Command line: python -m levbiquadlib views | ddcc-report | characterise."""
+"""Command line: python -m levbiquadlib views | ddcc-report | characterise | proof."""
 
 from __future__ import annotations
 
@@ -46,6 +46,8 @@ def main(argv=None) -> int:
     report.add_argument("-o", "--out", type=Path, help="write the report here as well")
     report.add_argument("--corners", default="tt,ss,ff")
     commands.add_parser("characterise", help="tracking errors of the DDCC from signoff's bench runs")
+    check = commands.add_parser("proof", help="the ideal network in ngspice against the sympy model")
+    check.add_argument("--deck", type=Path, help="write the ideal network's deck here and run nothing")
     args = parser.parse_args(argv)
     try:
         if args.command == "views":
@@ -58,6 +60,18 @@ def main(argv=None) -> int:
                 temporary = args.out.with_suffix(".tmp")
                 temporary.write_text(text)
                 os.replace(temporary, args.out)
+        elif args.command == "proof":
+            from .proof import ProofError, deck, report as proof_report
+            if args.deck:
+                temporary = args.deck.with_suffix(".tmp")
+                temporary.write_text(deck())
+                os.replace(temporary, args.deck)
+            else:
+                try:
+                    print(proof_report())
+                except ProofError as error:
+                    print(f"proof: {error}", file=sys.stderr)
+                    return 1
     except QuantityError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
