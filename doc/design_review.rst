@@ -4,7 +4,8 @@ Design review table
 The findings of the design review of the biquad plan and of its later
 reviews, with what the project did about each and the test or run that
 covers it. Runs S2 and S4, R3 and the runs of the DDCC on the schematic are
-described in the DDCC document, run P1 in the theory document. "Not covered yet" means no test or run answers the
+described in the DDCC document, run P1 in the theory document and run S5 in
+the biquad document. "Not covered yet" means no test or run answers the
 finding so far.
 
 .. list-table::
@@ -46,8 +47,10 @@ finding so far.
      - The sizing report gives the loop's phase margin with 4 pF on X: 38 to
        49° over the corners (schematic, run R3). The margin of the opened loop agrees
        with the margin read back from the closed follower within 3°.
-     - Sizing report; tests/test_ddcc.py (opened against closed loop). Rows
-       stability and stability_mc are open until the biquad exists.
+     - Sizing report; tests/test_ddcc.py (opened against closed loop). The
+       vm bench's step is the stability row: on the biquad's schematic every
+       corner and sample diverges (run S5), and the AC rows print figures
+       around that operating point all the same.
    * - DR-4 The draft specification left out rows
      - A 400 µA biquad with a 12 dB notch signed off.
      - high
@@ -122,16 +125,18 @@ finding so far.
      - The DDCC benches read phase with cph, so the lag of alpha at 1 GHz
        prints as -120° and not wrapped. The proof reads f0 as the geometric
        mean of the bandpass's -3 dB points on the ideal network, and G1 up
-       1 % moves it by +0.4988 %, the sympy value (run P1). The vm and
-       supply benches come with the biquad.
+       1 % moves it by +0.4988 %, the sympy value (run P1). The vm bench
+       reads f0 the same way, the allpass phase with cph, and R and C on
+       replicas with mult of 10000 and no m, because ngspice drops m on the
+       kit's resistor; the supply bench prints -i(vdd) in µA.
      - ddcc_ac in every sign-off run; tests/test_proof.py (the G1 and beta13
-       sensitivities, and a hand bandpass for the f0 and Q reading). The vm
-       and supply definitions are not covered yet.
+       sensitivities, and a hand bandpass for the f0 and Q reading); the vm
+       and supply rows of every sign-off run.
    * - DR-12 Bent resistors extract long
      - A serpentine extracts about 20 % high.
      - low
-     - The DDCC's five xhigh_po resistors are straight strips in series,
-       joined by metal, never bent.
+     - The DDCC's five xhigh_po resistors and the biquad's four are straight
+       strips in series, joined by metal, never bent.
      - LVS of ddcc and ddcc_minus in every sign-off run; tests/test_res.py.
    * - DR-13 The input pairs cannot carry the allpass swing
      - Each pair of DDCC1 sees 224 mV peak between its gates in the VM
@@ -154,11 +159,12 @@ finding so far.
      - high
      - Still open. The sizing report takes the cell's margin into 10 kΩ with
        no capacitor: -7° at tt, -2° at ss and -6° at ff (run R3), so ddcc is
-       unstable as DDCC2. DDCC2 must be a
-       cell of its own, and the stability bench must read the lesser of VOUT1
-       and IOUT, as the locked stability row now says.
-     - Sizing report (the 10 kΩ loop). The stability rows are open until the
-       biquad exists; the DDCC2 cell is not built yet.
+       unstable as DDCC2. The biquad's schematic uses it there for now, and
+       the vm bench's step, which reads VOUT1 and IOUT and stops a run whose
+       X2 leaves the supply, fails at every corner (run S5). DDCC2 must be a
+       cell of its own.
+     - Sizing report (the 10 kΩ loop); rows stability and stability_mc. The
+       DDCC2 cell is not built yet.
    * - DR-15 DDCC2 follows N1 with a 16 % error
      - At half bias into 10 kΩ the loop gain is about 14 dB, X2 = 0.84 N1,
        and IOUT is 1.5 dB low.
@@ -213,12 +219,16 @@ finding so far.
      - The first DDCC's extracted cells in the network grow a 121 MHz mode
        into a 45.6 MHz limit cycle.
      - high
-     - Not built yet. The DDCC's own loop has 38 to 49° of margin with 4 pF
-       (run R3), and its beta and alpha are measured out to 1 GHz for the
-       loop analysis (beta -31 to -32 dB at 100 MHz, alpha of Z- lagging 24
-       to 28° there, run S4).
-     - ddcc_ac in every sign-off run. The stability rows, the start-up row
-       and the theory's loop break are not built yet.
+     - Not fixed. On the schematic of the biquad with the present cells the
+       step response diverges at every corner and in every Monte Carlo
+       sample, with VOUT1, VOUT2, node a of a DDCC or X2 leaving the supply
+       (run S5). The DDCC's own loop has 38 to 49° of margin with 4 pF (run
+       R3), and its beta and alpha are measured out to 1 GHz for the loop
+       analysis (beta -31 to -32 dB at 100 MHz, alpha of Z- lagging 24 to
+       28° there, run S4).
+     - Rows stability and stability_mc (vm bench) in every sign-off run;
+       ddcc_ac. The start-up row and the theory's loop break are not built
+       yet.
    * - DR-20 The locked table could not judge the second block
      - Only cell biquad was judged, so the integrating form had no table of
        its own.

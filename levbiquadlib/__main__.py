@@ -31,6 +31,13 @@ def views(out: Path, commit: bool) -> None:
             shutil.copy(out / "spice" / f"{name}.spice", Path("netlists") / f"{name}.spice")
             shutil.copy(out / "lef" / f"{name}.lef", Path("lef") / f"{name}.lef")
 
+    # the biquad has a schematic only so far
+    from .blocks.biquad import Biquad
+    written = Biquad().write(out / "spice")
+    print(f"biquad: {written} (schematic)", file=sys.stderr)
+    if commit:
+        shutil.copy(written, Path("netlists") / "biquad.spice")
+
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else list(argv)

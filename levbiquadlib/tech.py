@@ -232,3 +232,24 @@ URPM_SPACE_POLY = 0.20        # rpm.7
 PSDM_ENCL_RES = 0.11          # rpm.4
 NPC_ENCL_RES = 0.095          # rpm.5
 RES_SPACE_NDIFF = 0.525       # rpm.3 + rpm.6 + nsd.5a, as Magic checks it
+
+# MiM capacitor, capm between a met3 bottom plate and met4
+LAYERS["capm"] = (89, 44)
+MIM_SIDE_MIN = 2.0            # the kit generator's least w and l
+MIM_SIDE_MAX = 30.0           # the kit generator's greatest w and l
+CAPM_WIDTH = 1.0              # capm.1
+CAPM_SPACE = 0.84             # capm.2a
+MET3_ENCL_CAPM = 0.14         # capm.3
+CAPM_ENCL_VIA3 = 0.14         # capm.4
+CAPM_SPACE_VIA3 = 0.14        # capm.5
+CAPM_SPACE_VIA2 = 0.14        # capm.8
+CAPM_SPACE_MET3 = 1.34        # capm.2b + capm.3, capm to met3 of another plate as Magic checks it
+VIA3 = 0.20                   # via3.1
+VIA3_SPACE = 0.20             # via3.2
+MET3_ENCL_VIA3 = 0.06         # via3.4
+MET3_ENCL_VIA3_ONE = 0.09     # via3.5
+MET3_WIDE_SPACE = 0.40        # met3.3c and met3.3d, to met3 wider than 3 um
+MET4_WIDTH = 0.30             # met4.1
+MET4_SPACE = 0.30             # met4.2
+MET4_ENCL_VIA3 = 0.065        # met4.3
+MET4_WIDE_SPACE = 0.40        # met4.5a and met4.5b, to met4 wider than 3 um
