@@ -161,7 +161,6 @@ class Sizing:
     lca: float
     cap: int
     tail_model: str = TAIL
-    fold_model: str = PFET
     notes: dict = field(default_factory=dict, compare=False)
 
     @property
@@ -224,8 +223,7 @@ class Sizing:
         ncas = lambda name, drain, source, count: Group(name, drain, "vnc", source, "VSS", n, self.wnc, self.lnc, count)
         tail = lambda name, drain, count: Group(name, drain, "vnt", "VSS", "VSS", self.tail_model, self.wt, self.lt,
                                                 count)
-        fold = lambda name, drain, gate, count: Group(name, drain, gate, "VDD", "VDD", self.fold_model, self.wf, self.lf,
-                                                      count)
+        fold = lambda name, drain, gate, count: Group(name, drain, gate, "VDD", "VDD", p, self.wf, self.lf, count)
         groups = [
             family("PB", "IBIAS", self.ref),
             family("PT", "vnt", self.tail_feed),
@@ -529,11 +527,11 @@ def cell(name: str, variant: str = "plus", sizing: Sizing | None = None):
             ratio, drains = f"{half}:{half}", ("xp", "zp")
         outputs.append(Mirror(PFET, s.wp, s.lp, ratio, diode=False, gate="IBIAS", source="VDD", drains=drains,
                               body="VDD", name=f"{name}_out{index}"))
-    folds = [Mirror(s.fold_model, s.wf, s.lf, f"{unit(s.fold_ref)}:1:1", diode=True, gate="vpf", source="VDD",
+    folds = [Mirror(PFET, s.wf, s.lf, f"{unit(s.fold_ref)}:1:1", diode=True, gate="vpf", source="VDD",
                     drains=("vpf", "fa", "fb"), body="VDD", name=f"{name}_fold0")]
     rest = unit(s.fold) - 1
     for index, size_ in enumerate(_chunks(rest, 2), 1):
-        folds.append(Mirror(s.fold_model, s.wf, s.lf, f"{size_}:{size_}", diode=False, gate="vpf", source="VDD",
+        folds.append(Mirror(PFET, s.wf, s.lf, f"{size_}:{size_}", diode=False, gate="vpf", source="VDD",
                             drains=("fa", "fb"), body="VDD", name=f"{name}_fold{index}"))
     # two wells, so that no PMOS diffusion lies more than 15 um from a tap (LU.3)
     pmos = [[cascodes, vpc_diode, family]] + [[row] for row in outputs]
