@@ -57,7 +57,7 @@ use it. The operating point of the AC analyses starts from the DDCCs' node
 levels, and the step response starts from a 1 µs ramp of the supplies: a
 transient that takes its operating point directly landed on the kit's false
 branch with VOUT1 at 2.3 V. The bandpass is read between 0.5 and 30 MHz,
-because the DDCCs' own loops peak near 80 MHz, 17 dB above the passband at
+because the DDCCs' own loops peak near 80 MHz, about 15 dB above the passband at
 VOUT1.
 
 Results
