@@ -2,9 +2,7 @@
 
 from __future__ import annotations
 
-import cmath
 import math
-import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import sympy as sp
 
-from . import theory
+from . import spice, theory
 from .theory import CASES, CURRENT_INPUTS, DDCCS, GROUND, OUTPUTS, VOLTAGE_INPUTS, C, R
 
 DB_TOLERANCE = 0.01
@@ -106,20 +104,10 @@ def read_wrdata(path: Path) -> tuple[np.ndarray, np.ndarray]:
 
 def run(text: str, folder: Path, timeout: int = 120) -> str:
     """Run one deck with ngspice in folder; any ngspice error fails."""
-    (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout)
-    except FileNotFoundError:
-        raise ProofError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise ProofError(f"ngspice ran past {timeout} s") from None
-    output = result.stdout + result.stderr
-    errors = [line for line in output.splitlines() if line.lower().lstrip().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise ProofError("ngspice failed: " + "; ".join(errors[:3] or output.splitlines()[-3:]))
-    return output
+        return spice.execute(text, folder, timeout)
+    except spice.SimulationError as error:
+        raise ProofError(str(error).replace("\n", "; ")) from None
 
 
 @dataclass(frozen=True)

@@ -78,24 +78,32 @@ def prepare(deck: str, netlists: list[str], corner: str = "tt", values: dict | N
     return "\n".join([title, *head, body])
 
 
-def run(deck: str, netlists: list[str], corner: str = "tt", values: dict | None = None,
-        workdir: str | None = None, timeout: int = 600) -> dict[str, float]:
-    """Run one deck and return its printed figures; any ngspice error fails the run."""
-    text = prepare(deck, netlists, corner, values)
-    with tempfile.TemporaryDirectory(dir=workdir) as folder:
-        path = Path(folder) / "bench.sp"
-        path.write_text(text)
-        (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-        try:
-            result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
-                                    text=True, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"ngspice ran past {timeout} s") from None
+def execute(text: str, folder: Path, timeout: int = 600) -> str:
+    """Run one finished deck with ngspice in folder and return what it printed; any error fails."""
+    path = Path(folder) / "bench.sp"
+    path.write_text(text)
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice ran past {timeout} s") from None
     output = result.stdout + result.stderr
     errors = [line for line in output.splitlines()
               if re.search(r"\berror\b|failed", line, re.I) and "warning" not in line.lower()]
     if result.returncode != 0 or errors:
         raise SimulationError("ngspice failed:\n" + "\n".join(errors[:10] or output.splitlines()[-20:]))
+    return output
+
+
+def run(deck: str, netlists: list[str], corner: str = "tt", values: dict | None = None,
+        workdir: str | None = None, timeout: int = 600) -> dict[str, float]:
+    """Run one deck and return its printed figures; any ngspice error fails the run."""
+    text = prepare(deck, netlists, corner, values)
+    with tempfile.TemporaryDirectory(dir=workdir) as folder:
+        output = execute(text, Path(folder), timeout)
     figures = parse_figures(output)
     if not figures:
         raise SimulationError("ngspice printed no figures")

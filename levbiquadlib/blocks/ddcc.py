@@ -22,7 +22,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ..gmid import Tables
-from ..prims.res import PolyResistor, strip_length
+from ..prims.res import PolyResistor
 from ..units import QuantityError, quantity
 
 PFET = "pfet_01v8_lvt"
