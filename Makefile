@@ -3,7 +3,7 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG = signoff/biquad.toml
 CORNERS = tt ss ff
 
-.PHONY: views netlists drc lvs pex signoff test sizing alpha characterise proof gmid clean
+.PHONY: views netlists drc lvs pex signoff test sizing alpha characterise proof attempts gmid clean
 
 views:
 	$(PYTHON) -m levbiquadlib views -o build
@@ -39,6 +39,10 @@ alpha: views
 # the ideal network in ngspice against the sympy model, and the G1 and beta13 sensitivities
 proof:
 	$(PYTHON) -m levbiquadlib proof
+
+# the recorded attempts on the biquad's rows, schematic level, at the three corners
+attempts:
+	$(PYTHON) benches/attempts.py -j 6
 
 characterise:
 	$(PYTHON) -m levbiquadlib characterise build/signoff/biquad/spec

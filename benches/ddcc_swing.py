@@ -52,7 +52,7 @@ def deck() -> str:
               "* ramps the supplies as at power-up. A direct attempt, gmin stepping or a shunt at every node can",
               "* settle this circuit on a false solution of the kit's models with nodes outside",
               "* the supply (the xhigh_po body turns negative far outside it).",
-              ".option gminsteps=0 itl1=500 noopiter", "", ".control", f"tran 0.25n {stop * 1e9:.3f}n {start * 1e9:.3f}n",
+              ".option gminsteps=0 itl1=500 noopiter", "", ".control", f"tran 0.25n {stop * 1e9:.3f}n {start * 1e9:.3f}n 1n",
               *rails_check([f"x{name}" for name, _ in POINTS]),
               "linearize " + " ".join(f"v(x{name})" for name, _ in POINTS),
               f"let t = time - {start * 1e9:.3f}n"]

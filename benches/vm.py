@@ -120,7 +120,10 @@ def deck() -> str:
         "* the step on VIN3; a run whose first stage leaves the supply is stopped there",
         *[f"stop when v({node}) > 1.6" for node in ("vout1", "vout2", "vout4", "xb.x2", "xb.xd1.a", "xb.xd2.a", "xb.xd3.a")],
         *[f"stop when v({node}) < -0.2" for node in ("vout1", "vout2", "vout4", "xb.x2", "xb.xd1.a", "xb.xd2.a", "xb.xd3.a")],
-        "tran 10n 8.1u",
+        "* the time step is held to 5 ns: with 10 ns about one run in twenty jumped in one step",
+        "* from a first stage slewing back from X at VDD, during the ramp, onto the kit's false",
+        "* branch of xhigh_po and stayed there",
+        "tran 10n 8.1u 0 5n",
     ]
     lines += rails_check(["xb.xd1", "xb.xd2", "xb.xd3"])
     lines += [

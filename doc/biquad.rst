@@ -3,9 +3,9 @@ The biquad on the schematic
 
 ``Biquad(r=10e3, c=4e-12, vdd=1.4)`` writes the paper's network of the
 theory document from our own cells: ``ddcc_minus`` as DDCC1, ``ddcc`` as
-DDCC3 and as DDCC2, four xhigh_po resistors and two MIM arrays. It has a
-schematic only so far, so signoff judges its rows on the schematic (with
-the DDCC cells' schematic netlists) and the area row stays open.
+DDCC3, ``ddcc_out`` as DDCC2, four xhigh_po resistors and two MIM arrays.
+It has a schematic only so far, so signoff judges its rows on the schematic
+(with the DDCC cells' schematic netlists) and the area row stays open.
 
 .. list-table:: Pins
    :header-rows: 1
@@ -40,9 +40,77 @@ vdd outside 1.2 to 1.95 V, with the argument named.
 
 Runs quoted here:
 
-* run S5: ``signoff run signoff/biquad.toml`` with the biquad on the
+* run S8: ``signoff run signoff/biquad.toml`` with the biquad on the
   schematic, at tt, ss and ff (ss with low and ff with high resistors and
-  capacitors) and 40 Monte Carlo samples at tt, 2026-12-25.
+  capacitors) and 40 Monte Carlo samples at tt, 2026-12-25. CI makes the
+  same run.
+* run S7: the same command with the cells of attempt A5 and the vm bench's
+  step held to 2 ns for the first 2.5 µs.
+* run S5: the same command with the cells of the previous commit, before
+  any attempt.
+* run A: ``make attempts`` (benches/attempts.py), the vm and supply benches
+  on the schematic with the cells of each attempt as the sizing code lists
+  them (without the layout's dummy devices), at tt, ss and ff.
+* run R4: the DDCC sizing report (``make sizing``) of the cells as
+  committed.
+
+The DDCCs in the block
+----------------------
+
+The three cells come from one sizing with three sets of knobs, which
+``levbiquadlib.blocks.ddcc.cells()`` returns together.
+
+* DDCC1 (``ddcc_minus``) and DDCC3 (``ddcc``) have node a's resistor cut
+  from the 37 kΩ that gives the follower alone its margin to 11.5 kΩ, with
+  the same 4.6 pF capacitor behind it. Their loops with 4 pF on X then cross
+  at 6.1 to 7.0 MHz with 47 to 53° of margin (run R4), and the filter loop that the two
+  cells close through C1, C2, R1 and R2 settles.
+* Their Z stages are scaled against X (knob C): DDCC1's Z− at 0.75 (30
+  source fingers and a 12-finger mirror) and DDCC3's Z+ at 0.5 (20 source
+  and 8 sink fingers). The ratio sets Q and the product the mean of f0.
+* DDCC2 (``ddcc_out``) drives R4 alone. N1 peaks at 1.15 times the 100 mV
+  input in the VM lowpass, so its class-A branch carries 12 µA. Into a
+  resistor there is no dominant pole at X, so node a integrates on 0.51 pF
+  with the zero of its 10 kΩ at the 30 MHz crossover aimed for, and its DC
+  path is 4.3 MΩ, five times the others', because its sink's gm is lower.
+
+.. list-table:: DDCC2 into R4 = 10 kΩ and 150 fF (run R4)
+   :header-rows: 1
+
+   * - corner
+     - Idd
+     - loop at 10 kHz
+     - crossover
+     - phase margin
+     - β at 10 kHz
+     - β at f0
+   * - tt
+     - 64.1 µA
+     - 36.6 dB
+     - 19.0 MHz
+     - 70.9°
+     - 0.9856
+     - 0.9818, −12.1°
+   * - ss
+     - 62.4 µA
+     - 35.9 dB
+     - 19.0 MHz
+     - 68.9°
+     - 0.9845
+     - 0.9819, −16.0°
+   * - ff
+     - 66.0 µA
+     - 37.2 dB
+     - 18.9 MHz
+     - 71.6°
+     - 0.9863
+     - 0.9814, −12.3°
+
+The three cells draw 251.4, 244.7 and 258.7 µA at tt, ss and ff with their
+references (run R4), against 303.9 µA at tt for three ``ddcc`` cells before.
+The price is paid in the followers of DDCC1 and DDCC3: with 4 pF their β
+lags 31° at the tt f0 and 58° at the ss f0 (run R4), against
+12° and 19° with 37 kΩ, and that lag fills the notch.
 
 The benches
 -----------
@@ -56,14 +124,122 @@ kit's resistor, whose body is a behavioural resistor, so the replicas do not
 use it. The operating point of the AC analyses starts from the DDCCs' node
 levels, and the step response starts from a 1 µs ramp of the supplies: a
 transient that takes its operating point directly landed on the kit's false
-branch with VOUT1 at 2.3 V. The bandpass is read between 0.5 and 30 MHz,
-because the DDCCs' own loops peak near 80 MHz, about 15 dB above the passband at
-VOUT1.
+branch with VOUT1 at 2.3 V. During the ramp the X outputs rise towards VDD
+before node a has charged, and the first stages slew back. With ngspice's
+10 ns step limit about one run in twenty jumped in one step from that
+slewing onto the kit's false branch of xhigh_po (node a of a DDCC at −0.6 to
+−0.9 V, held there), so the deck holds the step to 5 ns. Each of the five
+samples that had failed that way (24, 25, 26, 29 and 35, under the default
+and under tighter trtol or reltol) settles with it, rerun alone, and the
+run takes about a third longer. The bandpass is read between 0.5 and 30 MHz,
+because the DDCCs' own loops peak near 80 MHz.
+
+Attempts
+--------
+
+Every attempt below changes the cells only, and each was run at the three
+corners (run A). The filter loop decides first: it oscillates near 32 MHz
+with the followers as first sized, and it settles only once the followers
+are slowed, which costs f0 and the notch.
+
+.. list-table:: Attempts on the schematic (run A)
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - f0 error (tt / ss / ff)
+     - Q
+     - notch
+     - Idd
+     - ring-down
+   * - A0
+     - three cells of the first sizing
+     - −16.6 / −20.9 / −13.3 %
+     - 0.80 / 0.77 / 0.83
+     - 9.9 / 8.5 / 11.2 dB
+     - 304 / 296 / 313 µA
+     - diverged at all three
+   * - A1
+     - DDCC2 of its own for R4 (``ddcc_out``)
+     - as A0
+     - as A0
+     - as A0
+     - 271 / 264 / 279 µA
+     - diverged at all three; the filter loop oscillates near 32 MHz
+   * - A2
+     - A1, node a's resistor 12 kΩ in DDCC1 and DDCC3
+     - −31.9 / −38.9 / −26.0 %
+     - 1.09 / 1.12 / 1.07
+     - 8.5 / 7.2 / 10.0 dB
+     - as A1
+     - 0.0 / 61.6 dB / diverged
+   * - A2b, A2c, A2d
+     - A1, node a's resistor 10, 8 and 6 kΩ
+     - −31.9 to −32.6 / −39.1 to −39.7 / −25.8 to −26.5 %
+     - 1.17 to 1.37 / 1.23 to 1.48 / 1.14 to 1.29
+     - 7.6 to 11.9 dB
+     - as A1
+     - 10 kΩ rings at ff (−0.4 dB); 8 and 6 kΩ settle at all three (63.0 to 64.5 dB)
+   * - A3
+     - A1, Z of DDCC1 ×0.75, of DDCC3 ×1.125
+     - −9.6 / −14.5 / −6.0 %
+     - 0.89 / 0.85 / 0.93
+     - 8.4 / 7.2 / 9.6 dB
+     - 267 / 260 / 275 µA
+     - diverged at all three
+   * - A4
+     - A2d, Z of DDCC1 ×0.875, of DDCC3 ×0.5
+     - −17.6 / −28.7 / −7.5 %
+     - 1.35 / 1.51 / 1.23
+     - 8.8 / 7.7 / 10.1 dB
+     - 255 / 249 / 263 µA
+     - 58.9 to 60.4 dB
+   * - A5
+     - A2, Z of DDCC1 ×0.75, of DDCC3 ×0.5
+     - −13.6 / −25.5 / −3.1 %
+     - 0.98 / 1.04 / 0.95
+     - 6.4 / 5.4 / 7.4 dB
+     - 251 / 245 / 259 µA
+     - 53.1 to 56.4 dB
+   * - A5b
+     - A5 with 14 kΩ
+     - −10.5 / −22.4 / −0.1 %
+     - 0.88 / 0.91 / 0.86
+     - 6.2 / 5.3 / 7.3 dB
+     - as A5
+     - 54.5 / 50.9 dB / diverged at ff
+   * - A6
+     - A5 with 11 kΩ
+     - −14.8 / −26.6 / −4.2 %
+     - 1.04 / 1.11 / 1.00
+     - 6.5 / 5.5 / 7.5 dB
+     - as A5
+     - 54.1 to 56.8 dB
+   * - A6b (built)
+     - A5 with 11.5 kΩ
+     - −14.2 / −26.0 / −3.6 %
+     - 1.01 / 1.07 / 0.97
+     - 6.4 / 5.5 / 7.5 dB
+     - as A5
+     - 53.5 to 56.3 dB
+
+The attempts show the pull that DR-19 foresaw. A faster follower lags less
+at f0 and fills the notch less, but the filter loop then rings, and the
+slowest follower that still rings (A2 at tt and ff) already lowers f0 by a
+quarter. Knob C moves Q and the mean of f0 as §2 of the architecture says,
+but it cannot close the spread of f0 over the corners: the ss corner meets
+the slowest followers with the fastest filter (R and C low), and f0 there
+stays 22 % or more under eq. (10) in every stable attempt while ff is near
+it. The notch never passed 12 dB in any attempt, stable or not. A5 left
+Q centred at 0.98 at tt, and its spread over Monte Carlo (0.899 to 1.054
+in run S7) put one sample under 0.9, so A6 and A6b
+moved node a's resistor in 0.5 kΩ steps: 11 kΩ takes Q over 1.1 at ss, and
+11.5 kΩ is the cell as built.
 
 Results
 -------
 
-.. list-table:: Rows on the schematic (run S5)
+.. list-table:: Rows on the schematic (run S8)
    :header-rows: 1
 
    * - row
@@ -72,37 +248,37 @@ Results
      - ff
      - limit
    * - 1 f0 against eq. (10)
-     - −15.8 % (3.35 MHz)
-     - −20.0 % (4.28 MHz)
-     - −12.6 % (2.67 MHz)
+     - −13.9 %
+     - −26.1 %
+     - −3.1 %
      - ±5 %
    * - 2 Q
-     - 0.80
-     - 0.77
-     - 0.83
+     - 0.995
+     - 1.052
+     - 0.962
      - 0.9 to 1.1
    * - 3 supply
-     - 303.9 µA
-     - 295.8 µA
-     - 312.8 µA
+     - 251.4 µA
+     - 244.7 µA
+     - 258.7 µA
      - 300 µA
    * - 5 notch
-     - 9.9 dB
-     - 8.5 dB
-     - 11.3 dB
+     - 6.3 dB
+     - 5.3 dB
+     - 7.4 dB
      - 25 dB
    * - stability
-     - diverged (X2 of DDCC2 under −0.2 V)
-     - diverged (node a of DDCC1)
-     - diverged (VOUT1 over 1.6 V)
+     - 56.1 dB
+     - 53.1 dB
+     - 54.6 dB
      - 40 dB
    * - allpass phase at f0 (stretch)
-     - −152.6°
-     - −140.0°
-     - −160.2°
+     - −105.4°
+     - −84.6°
+     - −124.7°
      - −190 to −170°
 
-.. list-table:: The Monte Carlo twins on the schematic (run S5, 40 samples at tt)
+.. list-table:: The Monte Carlo twins on the schematic (run S8, 40 samples at tt)
    :header-rows: 1
 
    * - row
@@ -110,40 +286,44 @@ Results
      - greatest
      - limit
    * - 1 f0 against the nominal eq. (10)
-     - −25.8 %
-     - −6.0 %
+     - −18.6 %
+     - −8.4 %
      - ±5 %
    * - 2 Q
-     - 0.750
-     - 0.855
+     - 0.921
+     - 1.085
      - 0.9 to 1.1
    * - 3 supply
-     - 280.5 µA
-     - 329.4 µA (29 samples over)
+     - 233.6 µA
+     - 270.8 µA
      - 300 µA
    * - 5 notch
-     - 8.3 dB
-     - 10.9 dB
+     - 5.2 dB
+     - 7.3 dB
      - 20 dB
    * - stability
-     - diverged in every sample
-     -
+     - −100 dB (sample 40, see below)
+     - 56.6 dB
      - 40 dB
 
-Every row fails, and the causes are the ones the DDCC document and the
-design review foresaw. DDCC2 is a ``ddcc`` loaded by R4 = 10 kΩ alone, where
-its loop has no phase margin (DR-14). The filter loop diverges too: in
-the step responses of the corners and the Monte Carlo samples the run is
-stopped on X2, on node a of a DDCC, or on VOUT1 or VOUT2 leaving the supply,
-as DR-19 found for the previous cells. The two followers in the filter loop lag 12 to 20° at f0 and
-their |β| peaks by 0.7 to 0.9 dB there, which lowers f0 by 13 to 20 % and
-Q to 0.77 to 0.83 and fills the notch to 8 to 11 dB (DR-1, DR-2). Three
-``ddcc`` cells draw 304 µA at tt, over row 3, because DDCC2 should run at
-about half the current of the others. The VM highpass at 100·f0 is −34 to
-−37 dB instead of 0 dB, the followers having rolled off by 400 MHz.
+Rows 2 and 3 and the stability row are met on the schematic at the three
+corners, and rows 2 and 3 over Monte Carlo too. The stability twin is met
+by 39 of the 40 samples, which ring down by 53.8 dB or more. In sample 40
+the bench's supply ramp put the circuit on the kit's false branch of
+xhigh_po (VOUT2 at 2.33 V, above the supply, and node a of DDCC1 and DDCC3
+at −0.86 V). Rerun alone with a 2 ns step limit it starts cleanly and rings
+down by 55.6 dB, but that limit triples the run time of every vm run and
+would take CI past its budget, so the row stays open with this figure. The
+row of the project's own configuration that the start-up needs (DR-16) is
+not built yet, and it is the place where power-up itself will be judged.
 
-No attempt on these rows has been made yet, so none of them is called out
-of reach. The first attempts are a DDCC2 of its own for a resistive load at
-half the current (rows 3 and stability), Q through α3/α1 and f0 through the
-Z ratios (rows 1 and 2), and the integrating form of the block, whose
-stability does not pull against its notch.
+Rows 1 and 5 have had the three recorded attempts that the procedure asks
+for (A3, A4 and A5 on f0, and A2, A4 and A5 on the notch, with the variants
+A2b to A2d and A5b), and with the analysis of DR-19 they show that the
+paper's form with these cells cannot meet them while it is stable: the
+stable followers lag 31 to 58° at f0, and the notch needs 3° in all. They
+stay open with their best stable figures. Whether they may stand at a
+release as out of reach is decided at review, and the integrating form
+(its own block) is where the project meets them. The VM highpass at
+100·f0 is −32 to −34 dB instead of 0 dB, because the followers have rolled
+off by 400 MHz.

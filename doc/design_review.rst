@@ -4,9 +4,9 @@ Design review table
 The findings of the design review of the biquad plan and of its later
 reviews, with what the project did about each and the test or run that
 covers it. Runs S2 and S4, R3 and the runs of the DDCC on the schematic are
-described in the DDCC document, run P1 in the theory document and run S5 in
-the biquad document. "Not covered yet" means no test or run answers the
-finding so far.
+described in the DDCC document, run P1 in the theory document and runs S5,
+S7, S8, A and R4 in the biquad document. "Not covered yet" means no test or
+run answers the finding so far.
 
 .. list-table::
    :header-rows: 1
@@ -31,13 +31,18 @@ finding so far.
        |beta| at f0, and no point of it closes the gap.
      - ddcc_ac and ddcc_char on the extracted cells in every sign-off run
        (run S4), printed by make characterise; the knob A figures from the
-       follower deck of the sizing report.
+       follower deck of the sizing report. In the biquad the three cells
+       draw 245 to 259 µA (run R4), and the followers that keep the filter
+       loop stable lag 31 to 58° at f0 (run R4, attempts in the biquad
+       document).
    * - DR-2 The notch is set by phase
      - Four lags of 2.9° give a 14.8 dB notch.
      - high
      - Not fixed. The measured lag of alpha1, alpha3, beta12 and beta31 is
-       25.9° at tt, 41.0° at the ss f0 and 23.3° at ff (run S4), a notch of
-       about 3 to 8 dB at Q = 1. The lag is almost all beta.
+       25.9° at tt, 41.0° at the ss f0 and 23.3° at ff with the first cells
+       (run S4), a notch of about 3 to 8 dB at Q = 1. The lag is almost all
+       beta. The slower followers that the filter loop needs lag more, and
+       the biquad's notch is 5 to 7 dB (run S8). No attempt passed 12 dB.
      - ddcc_ac in every sign-off run; levbiquadlib/characterise.py sums the
        lag and tests/test_characterise.py holds the notch against a hand
        value. Rows notch and notch_mc stay open.
@@ -48,9 +53,12 @@ finding so far.
        49° over the corners (schematic, run R3). The margin of the opened loop agrees
        with the margin read back from the closed follower within 3°.
      - Sizing report; tests/test_ddcc.py (opened against closed loop). The
-       vm bench's step is the stability row: on the biquad's schematic every
-       corner and sample diverges (run S5), and the AC rows print figures
-       around that operating point all the same.
+       vm bench's step is the stability row. On the first schematic every
+       corner and sample diverged (run S5) while the AC rows printed figures
+       all the same; with the cells as built it passes at every corner and
+       in 39 of 40 Monte Carlo samples (run S8). The fortieth landed on the
+       kit's false branch during the bench's supply ramp, as the biquad
+       document describes.
    * - DR-4 The draft specification left out rows
      - A 400 µA biquad with a 12 dB notch signed off.
      - high
@@ -157,23 +165,24 @@ finding so far.
      - DDCC2 has no 4 pF on X, so a follower compensated by it loses its
        dominant pole and IOUT oscillates while VOUT1 rings down.
      - high
-     - Still open. The sizing report takes the cell's margin into 10 kΩ with
-       no capacitor: -7° at tt, -2° at ss and -6° at ff (run R3), so ddcc is
-       unstable as DDCC2. The biquad's schematic uses it there for now, and
-       the vm bench's step, which reads VOUT1 and IOUT and stops a run whose
-       X2 leaves the supply, fails at every corner (run S5). DDCC2 must be a
-       cell of its own.
-     - Sizing report (the 10 kΩ loop); rows stability and stability_mc. The
-       DDCC2 cell is not built yet.
+     - Fixed. DDCC2 is a cell of its own, ``ddcc_out``, whose node a
+       integrates with the zero at the crossover, because R4 gives X no
+       dominant pole. Into 10 kΩ and 150 fF its margin is 68.9 to 71.6° at
+       the three corners (run R4). The vm bench reads IOUT as well as VOUT1
+       and stops a run whose X2 leaves the supply.
+     - Sizing report (DDCC2 into R4); tests/test_ddcc.py (the crossover
+       against node a's capacitor, and the closed gain against the opened
+       loop); rows stability and stability_mc.
    * - DR-15 DDCC2 follows N1 with a 16 % error
      - At half bias into 10 kΩ the loop gain is about 14 dB, X2 = 0.84 N1,
        and IOUT is 1.5 dB low.
      - high
-     - Still open. With node a's capacitor, ddcc into 10 kΩ has a loop gain
-       of 34 dB at tt (beta about 0.98 at DC, run R3) but no phase margin,
-       and 63 µA of the supply is left for DDCC2 at tt.
-     - Sizing report. The TAM bench and a DC bench of DDCC2 into R4 are not
-       built yet.
+     - Fixed on the schematic. ``ddcc_out`` has a DC path of 4.3 MΩ at node
+       a, so its loop gain into R4 is 35.9 to 37.2 dB, and X2 follows N1
+       with beta 0.9845 to 0.9863 at 10 kHz and 0.9814 to 0.9819 at f0 (run
+       R4), at 62 to 66 µA.
+     - Sizing report, from the follower deck with R4 on X. The TAM bench
+       against the ideal network is not built yet.
    * - DR-16 A node held only by a loop can start at the wrong point
      - With node a held only by the loop, gmin stepping found non-physical
        operating points.
@@ -190,7 +199,10 @@ finding so far.
        sizing decks start the first stage's nodes near their levels, because
        source stepping alone once ended at 21 kV on node a's capacitor
        (ddcc_minus at ff), and the margins deck runs with a 10 ns step limit,
-       because with 100 ns one ramp jumped onto that branch.
+       because with 100 ns one ramp jumped onto that branch. The biquad's vm
+       bench holds its time step to 2 ns for the first 2.5 µs of its supply
+       ramp, because with 10 ns about one run in twenty jumped onto the
+       false branch while the first stages slewed back from X at VDD.
      - Rows rails_char, rails_ac, rails_alpha, rails_pair, rails_swing,
        rails_dc and rails_dc_mc in every sign-off run; tests/test_ddcc.py
        (the check just either side of the supply). The start-up row of the
@@ -219,13 +231,15 @@ finding so far.
      - The first DDCC's extracted cells in the network grow a 121 MHz mode
        into a 45.6 MHz limit cycle.
      - high
-     - Not fixed. On the schematic of the biquad with the present cells the
-       step response diverges at every corner and in every Monte Carlo
-       sample, with VOUT1, VOUT2, node a of a DDCC or X2 leaving the supply
-       (run S5). The DDCC's own loop has 38 to 49° of margin with 4 pF (run
-       R3), and its beta and alpha are measured out to 1 GHz for the loop
-       analysis (beta -31 to -32 dB at 100 MHz, alpha of Z- lagging 24 to
-       28° there, run S4).
+     - Stability fixed on the schematic, rows 1 and 5 not. With the first
+       cells the step response diverged everywhere (run S5), and with
+       DDCC2 made stable the filter loop still oscillated near 32 MHz
+       (attempt A1). Node a's resistor cut from 37 to 11.5 kΩ in DDCC1 and
+       DDCC3 slows the followers until the loop settles, and knob C (Z
+       stages at 0.75 and 0.5) brings Q back. The step then rings down by
+       53 dB or more at every corner (run S8). The cost is the lag at f0,
+       so f0 is 3 to 26 % low and the notch 5 to 7 dB. Three recorded
+       attempts on each of rows 1 and 5 are in the biquad document.
      - Rows stability and stability_mc (vm bench) in every sign-off run;
        ddcc_ac. The start-up row and the theory's loop break are not built
        yet.

@@ -11,16 +11,12 @@ from pathlib import Path
 
 from .units import QuantityError
 
-CELLS = (("ddcc", "plus"), ("ddcc_minus", "minus"))
-
-
 def views(out: Path, commit: bool) -> None:
-    from .blocks.ddcc import cell, size
+    from .blocks.ddcc import cell, cells
 
-    sizing = size()
     for kind in ("gds", "spice", "lef"):
         (out / kind).mkdir(parents=True, exist_ok=True)
-    for name, variant in CELLS:
+    for name, (variant, sizing) in cells().items():
         block = cell(name, variant, sizing)
         with tempfile.TemporaryDirectory(dir=out) as staging:
             written = block.write(staging)

@@ -24,7 +24,7 @@ def test_netlist_is_the_theory_network():
         nets = found[f"XD{ddcc.name}"]
         assert nets[:3] == ["VDD", "VSS", "IBIAS"]
         assert nets[3:8] == [PIN[node] for node in (ddcc.y1, ddcc.y2, ddcc.y3, ddcc.x, ddcc.z)]
-        assert nets[8] == ("ddcc_minus" if ddcc.sign < 0 else "ddcc")
+        assert nets[8] == {"1": "ddcc_minus", "3": "ddcc", "2": "ddcc_out"}[ddcc.name]
     for element in theory.RESISTORS + theory.CAPACITORS:
         assert found[f"X{element.name}"][:2] == [PIN[element.a], PIN[element.b]], element.name
 

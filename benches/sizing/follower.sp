@@ -1,10 +1,10 @@
-* DDCC Y1 to X follower with 4 pF on X: supply, branch points, bandwidth and phase
+* DDCC Y1 to X follower with its load on X (4 pF, or R4 and stray): supply, branch points, bandwidth and phase
 Vdd vdd 0 {vdd}
 Vcm cm 0 0.7
 Ib ibias 0 {ibias}
 Vy1 y1 0 dc 0.7 ac 1
 Xdut vdd 0 ibias y1 cm cm x z {cell}
-Cl x xl 4p
+{load}
 Vl xl cm 0
 Vz z cm 0
 
@@ -31,6 +31,8 @@ meas ac bw_hz when vdb(x)=-3.0103
 meas ac beta_10khz find vm(x) at=1e4
 meas ac beta_phase_tt_deg find phase at=4e6
 meas ac beta_phase_ss_deg find phase at=5.4e6
+meas ac beta_tt find vm(x) at=4e6
+meas ac beta_ss find vm(x) at=5.4e6
 * the loop read back from the closed response, beta = T/(1 + T): a second reading of
 * the crossover and margin that the opened-loop bench gives
 let loop = v(x)/(1 - v(x))

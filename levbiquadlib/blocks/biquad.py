@@ -20,7 +20,7 @@ AREA_MIN = 20.0               # um2, W L of one resistor
 class Biquad:
     """The three-DDCC biquad at R (ohms), C (farads) and VDD (volts).
 
-    DDCC1 is ddcc_minus, DDCC3 and DDCC2 are ddcc. The three IBIAS pins are one pin,
+    DDCC1 is ddcc_minus, DDCC3 ddcc and DDCC2 ddcc_out. The three IBIAS pins are one pin,
     so the bench draws 1.5 uA for each DDCC (4.5 uA in all).
     """
 
@@ -57,7 +57,7 @@ class Biquad:
             "* DDCC3: Y1 = P, Y2 = N1, Y3 = VCM, X = X3, Z+ = N3",
             "XD3 VDD VSS IBIAS P VOUT1 VCM VOUT3 VOUT2 ddcc",
             "* DDCC2: Y1 = N1, X = X2 into R4, Z+ = IOUT",
-            "XD2 VDD VSS IBIAS VOUT1 VCM VCM X2 IOUT ddcc",
+            "XD2 VDD VSS IBIAS VOUT1 VCM VCM X2 IOUT ddcc_out",
             f"XC1 VOUT4 VCM {capacitor}",
             f"XC2 VOUT3 VCM {capacitor}",
             f"XR1 VOUT1 VIN3 VSS {resistor}",

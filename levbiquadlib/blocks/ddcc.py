@@ -45,6 +45,7 @@ class Budget:
     vdd: float = 1.4
     vcm: float = 0.7
     c_load: float = 4e-12
+    r_load: float | None = None
     supply: float = 300e-6
     reserve: float = 0.10
     x_peak: float = 25e-6
@@ -54,7 +55,9 @@ class Budget:
     def __post_init__(self):
         quantity(self.vdd, "V", "vdd", lo=1.0, hi=1.95)
         quantity(self.vcm, "V", "vcm", lo=0.3 * self.vdd, hi=0.7 * self.vdd)
-        quantity(self.c_load, "F", "c_load", lo=0.1e-12, hi=100e-12)
+        quantity(self.c_load, "F", "c_load", lo=0.05e-12, hi=100e-12)
+        if self.r_load is not None:
+            quantity(self.r_load, "Ohm", "r_load", lo=1e3, hi=1e6)
         quantity(self.supply, "A", "supply", lo=10e-6, hi=10e-3)
         quantity(self.x_peak, "A", "x_peak", lo=1e-6, hi=1e-3)
         quantity(self.swing, "V", "swing", lo=0.01, hi=0.5)
@@ -161,7 +164,17 @@ class Sizing:
     lca: float
     cap: int
     tail_model: str = TAIL
+    # Z stage: PMOS source fingers and NMOS fingers (the sink of the plus cell, the
+    # 4:1 mirror of the minus cell); the X stage's counts unless knob C scales them
+    z_source: int | None = None
+    z_sink: int | None = None
     notes: dict = field(default_factory=dict, compare=False)
+
+    def __post_init__(self):
+        if self.z_source is None:
+            object.__setattr__(self, "z_source", self.source)
+        if self.z_sink is None:
+            object.__setattr__(self, "z_sink", self.sink)
 
     @property
     def i_out(self) -> float:
@@ -193,7 +206,7 @@ class Sizing:
             "fold Y1/Y3 side": self.i_fold,
             "fold Y2/X side": self.i_fold,
             "X output": self.i_out,
-            "Z output": self.i_out,
+            "Z output": self.z_source * self.unit,
             "vnc generator": self.vnc_feed * self.unit,
             "vpc generator": self.vnc_feed * self.unit,
         }
@@ -228,7 +241,7 @@ class Sizing:
             family("PB", "IBIAS", self.ref),
             family("PT", "vnt", self.tail_feed),
             family("PX", "xp", self.source),
-            family("PZ", "zp", self.source),
+            family("PZ", "zp", self.z_source),
             family("PG", "vnc", self.vnc_feed),
             fold("PFD", "vpf", "vpf", self.fold_ref),
             fold("PFA", "fa", "vpf", self.fold),
@@ -261,8 +274,8 @@ class Sizing:
         ]
         if variant == "plus":
             groups += [
-                Group("NZ", "zc", "a", "VSS", "VSS", n, self.wn, self.ln, self.sink),
-                ncas("NZC", "Z", "zc", self.sink),
+                Group("NZ", "zc", "a", "VSS", "VSS", n, self.wn, self.ln, self.z_sink),
+                ncas("NZC", "Z", "zc", self.z_sink),
             ]
         else:
             groups += [
@@ -272,8 +285,8 @@ class Sizing:
                 ncas("NCC", "d", "cc", self.quarter),
                 Group("ND", "dd", "d", "VSS", "VSS", n, self.wn, self.ln, self.quarter),
                 ncas("NDC", "d", "dd", self.quarter),
-                Group("NM", "zm", "d", "VSS", "VSS", n, self.wn, self.ln, 4 * self.quarter),
-                ncas("NMC", "Z", "zm", 4 * self.quarter),
+                Group("NM", "zm", "d", "VSS", "VSS", n, self.wn, self.ln, self.z_sink),
+                ncas("NMC", "Z", "zm", self.z_sink),
             ]
         return groups
 
@@ -295,10 +308,22 @@ def size(budget: Budget = Budget(), tables: Tables | None = None, *, i_tail: flo
          i_cascode: float = 4.5e-6, linear: float = 0.18, gm_id_family: float = 12.0,
          gm_id_sink: float = 15.0, drain_room_n: float = 0.20, drain_room_p: float = 0.30,
          pm_target: float = 80.0, zero_ratio: float = 32.0,
-         dc_gain: float = 40.0) -> Sizing:
-    """Pick currents, finger counts, lengths and resistors for one DDCC from the budget."""
+         dc_gain: float = 40.0, r_a: float | None = None, z_ratio: float = 1.0,
+         crossover_r: float = 30e6) -> Sizing:
+    """Pick currents, finger counts, lengths and resistors for one DDCC from the budget.
+
+    With a capacitor on X, node a's resistor comes from pm_target unless r_a (ohms) is
+    given; with budget.r_load set, node a's capacitor sets the loop's crossover at
+    crossover_r (Hz) and its resistor puts the zero there. z_ratio scales the Z stage's
+    fingers against the X stage's (knob C).
+    """
     tables = tables or Tables()
     quantity(i_tail, "A", "i_tail", lo=1e-6, hi=50e-6)
+    if r_a is not None:
+        quantity(r_a, "Ohm", "r_a", lo=4e3, hi=1e6)
+    if not 0.25 <= z_ratio <= 2:
+        raise QuantityError("z_ratio", f"{z_ratio} is outside 0.25 to 2")
+    quantity(crossover_r, "Hz", "crossover_r", lo=1e6, hi=200e6)
     quantity(i_cascode, "A", "i_cascode", lo=0.5e-6, hi=i_tail * 2)
     quantity(linear, "V", "linear", lo=0.02, hi=0.5)
     notes: dict[str, float] = {}
@@ -381,14 +406,25 @@ def size(budget: Budget = Budget(), tables: Tables | None = None, *, i_tail: flo
     cap_a = 2 * sink * sink_point["cgg_per_w"] * wn
     cap_a += load * sink_point["cdd_per_w"] * wnc + fold_cascode * tables.curve(PFET, "tt", wpc, lpc).at_density(
         i_cascode / fold_cascode / wpc)["cdd_per_w"] * wpc
-    ratio = math.tan(math.radians(90 - pm_target))
-    r_a = round(math.sqrt(ratio * budget.c_load / (gm_a * gm_sink * cap_a)) / 1e3) * 1e3
-
-    # node-a capacitor: its zero with r_a a factor below the loop's crossover
-    crossover = gm_a * r_a * gm_sink / budget.c_load
     wca, lca = 8.0, 4.0
-    c_a = zero_ratio / (r_a * crossover)
-    cap = _even(c_a / (wca * lca * COX_LVT))
+    if budget.r_load is None:
+        ratio = math.tan(math.radians(90 - pm_target))
+        r_margin = round(math.sqrt(ratio * budget.c_load / (gm_a * gm_sink * cap_a)) / 1e3) * 1e3
+        # node-a capacitor: its zero with that resistor a factor below the loop's crossover;
+        # a smaller r_a given by the caller slows the follower and keeps the capacitor
+        crossover = gm_a * r_margin * gm_sink / budget.c_load
+        c_a = zero_ratio / (r_margin * crossover)
+        cap = _even(c_a / (wca * lca * COX_LVT))
+        r_a = r_margin if r_a is None else r_a
+    else:
+        # into a resistor node a integrates: its capacitor sets the crossover and r_a
+        # puts a zero there, since X adds a pole of its own not far above
+        c_a = gm_a * gm_sink * budget.r_load / (2 * math.pi * crossover_r)
+        cap = _even(c_a / (wca * lca * COX_LVT))
+        if r_a is None:
+            r_a = round(1 / (2 * math.pi * crossover_r * cap * wca * lca * COX_LVT) / 1e3) * 1e3
+    z_source = _even(source * z_ratio)
+    z_sink = _even(sink * z_ratio)
     # node a's DC path, to node b, which R_L holds at the sink's gate level
     r_b = dc_gain / gm_a
     notes.update(gm_native=gm_native, g_side=g_side, gm_a=gm_a, gm_sink=gm_sink, cap_a=cap_a, r_node_a=r_a,
@@ -401,16 +437,41 @@ def size(budget: Budget = Budget(), tables: Tables | None = None, *, i_tail: flo
                   tail_ref=tail_ref, tail=tail, fold_feed=fold_feed, win=win, lin=lin, pair=pair, wl=wl, ll=ll,
                   load=load, wn=wn, ln=ln, sink=sink, wnc=wnc, lnc=lnc, vnc_gen=vnc_gen,
                   vpc_gen=vpc_gen, r_degen=r_degen, r_load=r_load, r_a=r_a, r_b=r_b, wca=wca, lca=lca, cap=cap,
-                  notes=notes)
-
-    # DDCC1 (Z-) and DDCC3 must leave room in the biquad's budget for DDCC2
-    usable = budget.supply * (1 - budget.reserve)
-    pair_of_cells = sizing.supply("minus") + sizing.supply("plus")
-    if pair_of_cells >= usable:
-        raise QuantityError("supply", f"DDCC1 and DDCC3 take {pair_of_cells * 1e6:.0f} uA of the "
-                                      f"{usable * 1e6:.0f} uA left after the reserve")
-    notes["left_for_ddcc2"] = usable - pair_of_cells
+                  z_source=z_source, z_sink=z_sink, notes=notes)
     return sizing
+
+
+# The biquad's three cells. DDCC1 and DDCC3 have node a's resistor cut to 11.5 kOhm, so
+# that the followers are slow enough for the filter loop to settle, and their Z
+# stages scaled for Q and f0 (knob C). DDCC2 drives only R4: N1 peaks at 1.15 times
+# the 100 mV input in the VM lowpass, 11.5 uA into R4, and its DC path at node a is
+# five times longer, because its sink's gm is lower and X2 must follow N1 within 2 %.
+# The attempts that led here are in the biquad document.
+R_NODE_A = 11.5e3
+Z_RATIO = {"ddcc_minus": 0.75, "ddcc": 0.5}
+R4 = 10e3
+X_STRAY = 0.15e-12            # F, X of DDCC2: its own gate and drains and the wiring to R4
+OUT_PEAK = 10e-6
+OUT_DC_GAIN = 200.0
+
+
+def cells(budget: Budget = Budget(), tables: Tables | None = None) -> dict[str, tuple[str, Sizing]]:
+    """Variant and sizing of each DDCC cell of the biquad: ddcc_minus (DDCC1), ddcc (DDCC3), ddcc_out (DDCC2)."""
+    tables = tables or Tables()
+    out_budget = Budget(vdd=budget.vdd, vcm=budget.vcm, c_load=X_STRAY, r_load=R4, supply=budget.supply,
+                        reserve=budget.reserve, x_peak=OUT_PEAK, class_a_margin=budget.class_a_margin,
+                        swing=budget.swing)
+    found = {
+        "ddcc_minus": ("minus", size(budget, tables, r_a=R_NODE_A, z_ratio=Z_RATIO["ddcc_minus"])),
+        "ddcc": ("plus", size(budget, tables, r_a=R_NODE_A, z_ratio=Z_RATIO["ddcc"])),
+        "ddcc_out": ("plus", size(out_budget, tables, dc_gain=OUT_DC_GAIN)),
+    }
+    usable = budget.supply * (1 - budget.reserve)
+    total = sum(sizing.supply(variant) for variant, sizing in found.values())
+    if total >= usable:
+        raise QuantityError("supply", f"the three DDCCs take {total * 1e6:.0f} uA of the "
+                                      f"{usable * 1e6:.0f} uA left after the reserve")
+    return found
 
 
 def _generator(tables: Tables, model: str, vgs: float, current: float, width: float) -> tuple[float, float, int]:
@@ -442,7 +503,11 @@ def _chunks(total: int, size: int) -> list[int]:
 
 
 def cell(name: str, variant: str = "plus", sizing: Sizing | None = None):
-    """The DDCC as a Block: the schematic, layout and LEF all come from it."""
+    """The DDCC as a Block: the schematic, layout and LEF all come from it.
+
+    Without a sizing, a cell of the biquad takes its own from cells() and any other
+    name the default size().
+    """
     from ..prims.mirror import Mirror
     from ..prims.mos import MosRow
     from ..prims.pair import SplitPair
@@ -451,9 +516,12 @@ def cell(name: str, variant: str = "plus", sizing: Sizing | None = None):
 
     if variant not in VARIANTS:
         raise QuantityError("variant", f"'{variant}' is not one of {', '.join(VARIANTS)}")
-    s = sizing or size()
+    if sizing is None:
+        biquad = cells()
+        sizing = biquad[name][1] if name in biquad else size()
+    s = sizing
     for argument in ("ref", "tail_feed", "source", "vnc_feed", "sink", "cascode_p", "tail_ref", "tail", "fold_feed",
-                     "fold_ref", "fold", "load", "pair", "fold_cascode", "cap"):
+                     "fold_ref", "fold", "load", "pair", "fold_cascode", "cap", "z_source", "z_sink"):
         if getattr(s, argument) % 2:
             raise QuantityError(argument, f"{getattr(s, argument)} fingers do not make whole two-finger units")
     if s.quarter % 2:
@@ -467,16 +535,17 @@ def cell(name: str, variant: str = "plus", sizing: Sizing | None = None):
 
     # NMOS: sinks over two rows, each common-centroid
     first, last = _split(unit(s.sink))
+    z_first, z_last = _split(unit(s.z_sink))
     if minus:
         sinks = [
             stacks(f"{name}_sink", [Stack("a", "xc", "X", first), Stack("a", "cc", "d", unit(s.quarter))]),
             stacks(f"{name}_sink2", [Stack("a", "xc", "X", last), Stack("d", "dd", "d", unit(s.quarter))]),
-            stacks(f"{name}_zout", [Stack("d", "zm", "Z", unit(4 * s.quarter))]),
+            stacks(f"{name}_zout", [Stack("d", "zm", "Z", unit(s.z_sink))]),
         ]
     else:
         sinks = [
-            stacks(f"{name}_sink", [Stack("a", "xc", "X", first), Stack("a", "zc", "Z", last)]),
-            stacks(f"{name}_sink2", [Stack("a", "xc", "X", last), Stack("a", "zc", "Z", first)]),
+            stacks(f"{name}_sink", [Stack("a", "xc", "X", first), Stack("a", "zc", "Z", z_last)]),
+            stacks(f"{name}_sink2", [Stack("a", "xc", "X", last), Stack("a", "zc", "Z", z_first)]),
         ]
     # load mirror: each side in two halves, crossed over two lines
     halves = _split(unit(s.load))
@@ -518,13 +587,14 @@ def cell(name: str, variant: str = "plus", sizing: Sizing | None = None):
                     diode=True, gate="IBIAS", source="VDD", drains=("IBIAS", "vnt", "vnc"), body="VDD",
                     name=f"{name}_family")
     halves = _split(unit(s.source))
+    z_halves = _split(unit(s.z_source))
     outputs = []
-    for index, half in enumerate(halves):
+    for index, (half, z_half) in enumerate(zip(halves, z_halves)):
         if minus:
             quarter = _split(unit(s.source // 2))[index]
-            ratio, drains = f"{half}:{quarter}:{half}", ("xp", "dp", "zp")
+            ratio, drains = f"{half}:{quarter}:{z_half}", ("xp", "dp", "zp")
         else:
-            ratio, drains = f"{half}:{half}", ("xp", "zp")
+            ratio, drains = f"{half}:{z_half}", ("xp", "zp")
         outputs.append(Mirror(PFET, s.wp, s.lp, ratio, diode=False, gate="IBIAS", source="VDD", drains=drains,
                               body="VDD", name=f"{name}_out{index}"))
     folds = [Mirror(PFET, s.wf, s.lf, f"{unit(s.fold_ref)}:1:1", diode=True, gate="vpf", source="VDD",

@@ -12,7 +12,7 @@ from pathlib import Path
 from .. import spice
 from ..gmid import Tables
 from ..units import QuantityError
-from .ddcc import NATIVE, NFET, PFET, STRIP, Budget, Sizing, size
+from .ddcc import NATIVE, NFET, PFET, R4, STRIP, X_STRAY, Budget, Sizing, cells
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches" / "sizing"
@@ -97,14 +97,15 @@ def hand(sizing: Sizing, budget: Budget, tables: Tables) -> dict[str, float]:
     beta_10k = gain_10k / (1 + gain_10k)
 
     # r_z: each cascoded side is gm/gds of the cascode times ro of the device under it
-    per_n = sizing.i_out / sizing.sink
+    i_z = sizing.z_source * sizing.unit
+    per_n = i_z / sizing.z_sink
     main_n = tables.curve(NFET, "tt", sizing.wn, sizing.ln).at_density(per_n / sizing.wn)
     cas_n = tables.curve(NFET, "tt", sizing.wnc, sizing.lnc).at_density(per_n / sizing.wnc)
     main_p = tables.curve(PFET, "tt", sizing.wp, sizing.lp).at_density(sizing.unit / sizing.wp)
-    per_pc = sizing.i_out / sizing.cascode_p
+    per_pc = i_z / sizing.cascode_p
     cas_p = tables.curve(PFET, "tt", sizing.wpc, sizing.lpc).at_density(per_pc / sizing.wpc)
-    ro_n = 1 / (main_n["gds_id"] * sizing.i_out)
-    ro_p = 1 / (main_p["gds_id"] * sizing.i_out)
+    ro_n = 1 / (main_n["gds_id"] * i_z)
+    ro_p = 1 / (main_p["gds_id"] * i_z)
     side_n = cas_n["gm_id"] / cas_n["gds_id"] * ro_n
     side_p = cas_p["gm_id"] / cas_p["gds_id"] * ro_p
     return {
@@ -139,15 +140,22 @@ def _opened(netlist: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def simulate(sizing: Sizing, corner: str, folder: Path, swing: bool = True) -> dict[str, dict[str, float]]:
-    """Schematic-level runs of the sizing benches for both cells, and the swing benches for ddcc_minus."""
+def simulate(found: dict[str, tuple[str, Sizing]], corner: str, folder: Path,
+             swing: bool = True) -> dict[str, dict[str, float]]:
+    """Schematic-level runs of the sizing benches for the biquad's cells, and the swing benches for ddcc_minus."""
     folder.mkdir(parents=True, exist_ok=True)
     plus = folder / "ddcc.spice"
     minus = folder / "ddcc_minus.spice"
     opened = folder / "ddcc_open.spice"
+    out = folder / "ddcc_out.spice"
+    out_opened = folder / "ddcc_out_open.spice"
+    sizing = found["ddcc"][1]
+    out_sizing = found["ddcc_out"][1]
     plus.write_text(sizing.netlist("ddcc", "plus"))
-    minus.write_text(sizing.netlist("ddcc_minus", "minus"))
+    minus.write_text(found["ddcc_minus"][1].netlist("ddcc_minus", "minus"))
     opened.write_text(_opened(sizing.netlist("ddcc_open", "plus")))
+    out.write_text(out_sizing.netlist("ddcc_out", "plus"))
+    out_opened.write_text(_opened(out_sizing.netlist("ddcc_out_open", "plus")))
 
     def bench(name, where=BENCHES):
         return (where / f"{name}.sp").read_text()
@@ -158,7 +166,7 @@ def simulate(sizing: Sizing, corner: str, folder: Path, swing: bool = True) -> d
     results: dict[str, dict[str, float]] = {}
     for label, netlist, cell in (("ddcc", plus, "ddcc"), ("ddcc_minus", minus, "ddcc_minus")):
         values = {"cell": cell, "ibias": sizing.ibias}
-        figures = run(bench("follower"), [netlist], values)
+        figures = run(bench("follower"), [netlist], dict(values, load=CAPACITIVE))
         figures.update(run(bench("rz"), [netlist], values))
         margins = run(bench("margins"), [netlist], dict(values, tail_model=sizing.tail_model))
         if margins.get("rails_ok") != 1:
@@ -167,14 +175,12 @@ def simulate(sizing: Sizing, corner: str, folder: Path, swing: bool = True) -> d
         results[label] = figures
     loop = {"cell": "ddcc_open", "ibias": sizing.ibias}
     results["ddcc"].update(run(bench("loop"), [opened], dict(loop, load="Cl x cm 4p")))
-    # the cell is compensated by the 4 pF, so into 10 kOhm alone its loop may not
-    # even hold an operating point; that is reported, not hidden
-    try:
-        resistive = run(bench("loop"), [opened], dict(loop, load="Rl x cm 10k"))
-        results["ddcc"]["phase_margin_10k_deg"] = resistive["phase_margin_deg"]
-        results["ddcc"]["loop_dc_10k_db"] = resistive["loop_dc_db"]
-    except spice.SimulationError as error:
-        results["ddcc"]["loop_10k_failure"] = str(error).splitlines()[-1].strip()
+    # DDCC2 into R4 and its stray capacitance, closed and opened
+    values = {"cell": "ddcc_out", "ibias": out_sizing.ibias}
+    figures = run(bench("follower"), [out], dict(values, load=RESISTIVE))
+    opened_out = run(bench("loop"), [out_opened], dict(values, cell="ddcc_out_open", load=RESISTIVE_OPEN))
+    figures.update({f"open_{key}": value for key, value in opened_out.items()})
+    results["ddcc_out"] = figures
     pair = run(bench("ddcc_pair", ROOT / "benches"), [minus])
     if pair.get("rails_ok") != 1:
         raise spice.SimulationError(f"ddcc_minus at {corner}: the pair run left the supply")
@@ -182,6 +188,11 @@ def simulate(sizing: Sizing, corner: str, folder: Path, swing: bool = True) -> d
     if swing:
         results["ddcc_minus"].update(run(bench("ddcc_swing", ROOT / "benches"), [minus]))
     return results
+
+
+CAPACITIVE = "Cl x xl 4p"
+RESISTIVE = f"Rl x xl {R4:g}\nCx x cm {X_STRAY:g}"
+RESISTIVE_OPEN = f"Rl x cm {R4:g}\nCx x cm {X_STRAY:g}"
 
 
 def _phases(corner: str, label: str, figures: dict) -> tuple[float, float]:
@@ -198,7 +209,8 @@ def report(corners=CORNERS, budget: Budget = Budget()) -> str:
     if unknown or not corners:
         raise QuantityError("corners", f"{','.join(unknown) or 'none'} is not a list of corners from {', '.join(CORNERS)}")
     tables = Tables()
-    sizing = size(budget, tables)
+    found = cells(budget, tables)
+    sizing = found["ddcc"][1]
     estimate = hand(sizing, budget, tables)
     notes = sizing.notes
     out = []
@@ -212,23 +224,25 @@ def report(corners=CORNERS, budget: Budget = Budget()) -> str:
           f"{budget.supply * 1e6:g} uA for the biquad with {budget.reserve * 100:g} % kept for ff and Monte Carlo.")
     write("")
     write("Devices (fingers of W x L in um):")
-    for variant in ("plus", "minus"):
-        write(f"  {'ddcc' if variant == 'plus' else 'ddcc_minus'}:")
-        for group in sizing.groups(variant):
+    for name, (variant, own) in found.items():
+        write(f"  {name}:")
+        for group in own.groups(variant):
             write(f"    {group.name:4s} {group.model:14s} d={group.drain:5s} g={group.gate:5s} s={group.source:4s} "
                   f"{group.fingers:3d} x {group.w:g} x {group.l:g}")
-    write("  resistors (sky130_fd_pr__res_xhigh_po, straight strips):")
-    for resistor in sizing.resistors():
-        drawn = resistor.primitive("ddcc")
-        write(f"    {resistor.name:4s} {resistor.a:4s} to {resistor.b:4s} {resistor.ohms / 1e3:5.1f} kOhm, "
-              f"w {resistor.w:g} um, {drawn.units} strips of {drawn.l:g} um")
+        write("    resistors (sky130_fd_pr__res_xhigh_po, straight strips):")
+        for resistor in own.resistors():
+            drawn = resistor.primitive(name)
+            write(f"      {resistor.name:4s} {resistor.a:4s} to {resistor.b:4s} {resistor.ohms / 1e3:7.1f} kOhm, "
+                  f"w {resistor.w:g} um, {drawn.units} strips of {drawn.l:g} um")
     write("")
     write("Branch currents as the mirror ratios set them (uA):")
-    for variant in ("plus", "minus"):
-        branches = sizing.branches(variant)
-        write(f"  {'ddcc' if variant == 'plus' else 'ddcc_minus'}: " +
-              ", ".join(f"{name} {value * 1e6:.2f}" for name, value in branches.items()) +
-              f"; sum {sizing.supply(variant) * 1e6:.1f}")
+    for name, (variant, own) in found.items():
+        branches = own.branches(variant)
+        write(f"  {name}: " + ", ".join(f"{branch} {value * 1e6:.2f}" for branch, value in branches.items()) +
+              f"; sum {own.supply(variant) * 1e6:.1f}")
+    total = sum(own.supply(variant) for variant, own in found.values())
+    write(f"  the three cells {total * 1e6:.1f} uA against {budget.supply * (1 - budget.reserve) * 1e6:.0f} uA "
+          f"after the reserve")
     write(f"  tail {sizing.i_tail * 1e6:.2f} uA a device, fold {sizing.i_fold * 1e6:.2f} uA a side "
           f"(cascode {(sizing.i_fold - 2 * sizing.i_tail) * 1e6:.2f} uA)")
     write("")
@@ -252,7 +266,7 @@ def report(corners=CORNERS, budget: Budget = Budget()) -> str:
     rows = []
     with tempfile.TemporaryDirectory() as folder:
         with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-            runs = [pool.submit(simulate, sizing, corner, Path(folder) / corner, corner == "ss") for corner in corners]
+            runs = [pool.submit(simulate, found, corner, Path(folder) / corner, corner == "ss") for corner in corners]
             for corner, job in zip(corners, runs):
                 print(f"ddcc-report: simulating {corner}", file=sys.stderr)
                 rows.append((corner, job.result()))
@@ -292,25 +306,24 @@ def report(corners=CORNERS, budget: Budget = Budget()) -> str:
                   f"(fundamental {figures['x_half_mv']:.0f} / {figures['x_f0_mv']:.0f} / {figures['x_double_mv']:.0f} mV)")
     write("")
 
-    write("The DDCCs as they sit in the biquad (simulated Idd, uA):")
+    write(f"DDCC2 (ddcc_out) into R4 = {R4 / 1e3:g} kOhm and {X_STRAY * 1e15:g} fF on X:")
     for corner, results in rows:
-        ddcc1 = results["ddcc_minus"]["idd_ua"]
-        ddcc3 = results["ddcc"]["idd_ua"]
-        left = budget.supply * (1 - budget.reserve) - (ddcc1 + ddcc3) * 1e-6
-        write(f"  {corner}: DDCC1 (Z-) {ddcc1:.1f} + DDCC3 {ddcc3:.1f} = {ddcc1 + ddcc3:.1f}, leaving "
-              f"{left * 1e6:.1f} for DDCC2 within {budget.supply * (1 - budget.reserve) * 1e6:.0f}")
-    write("  Each figure includes its own 1.5 uA IBIAS reference.")
+        figures = results["ddcc_out"]
+        f0 = "ss" if corner == "ss" else "tt"
+        write(f"  {corner}: Idd {figures['idd_ua']:.1f} uA, loop {figures['open_loop_dc_db']:.1f} dB at 10 kHz, "
+              f"crossover {figures['open_crossover_hz'] / 1e6:.1f} MHz, phase margin "
+              f"{figures['open_phase_margin_deg']:.1f} deg, beta {figures['beta_10khz']:.4f} at 10 kHz and "
+              f"{figures[f'beta_{f0}']:.4f} at f0 ({figures[f'beta_phase_{f0}_deg']:.1f} deg), X offset "
+              f"{figures['x_offset_mv']:.2f} mV")
     write("")
 
-    write("The same cell into R4 = 10 kOhm and no capacitor, as DDCC2 would see it:")
+    write("The three DDCCs as they sit in the biquad (simulated Idd, uA):")
     for corner, results in rows:
-        figures = results["ddcc"]
-        if "loop_10k_failure" in figures:
-            write(f"  {corner}: the opened-loop run into 10 kOhm failed ({figures['loop_10k_failure']})")
-            continue
-        gain = 10 ** (figures['loop_dc_10k_db'] / 20)
-        write(f"  {corner}: loop gain {figures['loop_dc_10k_db']:.1f} dB (beta about {gain / (1 + gain):.3f}), "
-              f"phase margin {figures['phase_margin_10k_deg']:.1f} deg")
+        idd = {label: results[label]["idd_ua"] for label in ("ddcc_minus", "ddcc", "ddcc_out")}
+        total = sum(idd.values())
+        write(f"  {corner}: DDCC1 (Z-) {idd['ddcc_minus']:.1f} + DDCC3 {idd['ddcc']:.1f} + DDCC2 "
+              f"{idd['ddcc_out']:.1f} = {total:.1f} against {budget.supply * 1e6:.0f}")
+    write("  Each figure includes its own 1.5 uA IBIAS reference.")
     write("")
 
     write("Phase budget of the notch (row 5), from the DDCC lags alone:")
