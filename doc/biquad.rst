@@ -63,8 +63,8 @@ The three cells come from one sizing with three sets of knobs, which
 * DDCC1 (``ddcc_minus``) and DDCC3 (``ddcc``) have node a's resistor cut
   from the 37 kΩ that gives the follower alone its margin to 11.5 kΩ, with
   the same 4.6 pF capacitor behind it. Their loops with 4 pF on X then cross
-  at 6.1 to 7.0 MHz with 47 to 53° of margin (run R4), and the filter loop that the two
-  cells close through C1, C2, R1 and R2 settles.
+  at 6.1 to 7.0 MHz with 47 to 53° of margin (run R4), and the filter loop
+  that the two cells close through C1, C2, R1 and R2 settles.
 * Their Z stages are scaled against X (knob C): DDCC1's Z− at 0.75 (30
   source fingers and a 12-finger mirror) and DDCC3's Z+ at 0.5 (20 source
   and 8 sink fingers). The ratio sets Q and the product the mean of f0.
@@ -109,8 +109,8 @@ The three cells come from one sizing with three sets of knobs, which
 The three cells draw 251.4, 244.7 and 258.7 µA at tt, ss and ff with their
 references (run R4), against 303.9 µA at tt for three ``ddcc`` cells before.
 The price is paid in the followers of DDCC1 and DDCC3: with 4 pF their β
-lags 31° at the tt f0 and 58° at the ss f0 (run R4), against
-12° and 19° with 37 kΩ, and that lag fills the notch.
+lags 31° at the tt f0 and 58° at the ss f0 (run R4), against 12° and 19°
+with 37 kΩ, and that lag fills the notch.
 
 The benches
 -----------
@@ -131,7 +131,8 @@ slewing onto the kit's false branch of xhigh_po (node a of a DDCC at −0.6 to
 −0.9 V, held there), so the deck holds the step to 5 ns. Each of the five
 samples that had failed that way (24, 25, 26, 29 and 35, under the default
 and under tighter trtol or reltol) settles with it, rerun alone, and the
-run takes about a third longer. The bandpass is read between 0.5 and 30 MHz,
+run takes about a third longer. One sample of run S8 still jumped with it
+(see the results). The bandpass is read between 0.5 and 30 MHz,
 because the DDCCs' own loops peak near 80 MHz.
 
 Attempts
@@ -181,12 +182,12 @@ are slowed, which costs f0 and the notch.
      - as A1
      - 10 kΩ rings at ff (−0.4 dB); 8 and 6 kΩ settle at all three (63.0 to 64.5 dB)
    * - A3
-     - A1, Z of DDCC1 ×0.75, of DDCC3 ×1.125
-     - −9.6 / −14.5 / −6.0 %
-     - 0.89 / 0.85 / 0.93
-     - 8.4 / 7.2 / 9.6 dB
-     - 267 / 260 / 275 µA
-     - diverged at all three
+     - A1, Z of DDCC1 ×0.75, of DDCC3 ×1.25
+     - −13.4 / −17.9 / −10.0 %
+     - 0.93 / 0.88 / 0.97
+     - 8.4 / 7.2 / 9.7 dB
+     - 271 / 264 / 279 µA
+     - diverged at tt and ff, 0.0 dB at ss
    * - A4
      - A2d, Z of DDCC1 ×0.875, of DDCC3 ×0.5
      - −17.6 / −28.7 / −7.5 %

@@ -84,7 +84,7 @@ def test_too_small_a_supply_fails_the_three_cells(biquad_cells):
 
 
 @pytest.mark.parametrize("argument, value", [("i_tail", 0.9e-6), ("i_cascode", 0.4e-6), ("linear", 0.6), ("i_tail", 6.1e-6),
-                                             ("r_a", 3.9e3), ("z_ratio", 0.24), ("z_ratio", 2.01),
+                                             ("r_a", 3.9e3), ("z_ratio", 0.24), ("z_ratio", 2.01), ("z_ratio", 1.125),
                                              ("crossover_r", 0.9e6)])
 def test_bad_sizing_arguments_name_themselves(argument, value):
     with pytest.raises(QuantityError) as error:

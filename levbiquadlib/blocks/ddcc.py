@@ -425,6 +425,10 @@ def size(budget: Budget = Budget(), tables: Tables | None = None, *, i_tail: flo
             r_a = round(1 / (2 * math.pi * crossover_r * cap * wca * lca * COX_LVT) / 1e3) * 1e3
     z_source = _even(source * z_ratio)
     z_sink = _even(sink * z_ratio)
+    if z_source * sink != z_sink * source:
+        # the Z source and sink must carry one bias, or the difference flows into N1 or N3
+        raise QuantityError("z_ratio", f"{z_ratio} gives {z_source} source and {z_sink} sink fingers, "
+                                       f"which do not keep the {source}:{sink} ratio of the X stage")
     # node a's DC path, to node b, which R_L holds at the sink's gate level
     r_b = dc_gain / gm_a
     notes.update(gm_native=gm_native, g_side=g_side, gm_a=gm_a, gm_sink=gm_sink, cap_a=cap_a, r_node_a=r_a,
