@@ -273,7 +273,12 @@ run answers the finding so far.
    * - DR-24 Two blocks break the CI budget
      - 35 minutes for one biquad, twice, give 88 minutes against 60.
      - high
-     - Not built yet for the second block. CI prints its own time; the DDCC's
-       benches and its Monte Carlo row take a few minutes of the sign-off
-       run.
+     - Not met for the paper's form. On a clean clone pinned to two cores
+       (taskset), .ci/run of the commit that made the biquad stable took
+       1 771 s in all, and the biquad's spec check 1 482 s of it, over the 20
+       minutes. The vm bench's 45 runs are most of it, and a large part of
+       each is ngspice expanding the kit's subcircuits for about 1 400
+       device instances. The swing transient now runs at ss only with a
+       1 ns step, which took about 17 minutes of CPU off each run. The
+       second block is not built yet.
      - .ci/run time in each closing note.
