@@ -279,6 +279,6 @@ run answers the finding so far.
        minutes. The vm bench's 45 runs are most of it, and a large part of
        each is ngspice expanding the kit's subcircuits for about 1 400
        device instances. The swing transient now runs at ss only with a
-       1 ns step, which took about 17 minutes of CPU off each run. The
-       second block is not built yet.
+       1 ns step, which took that bench from three runs of about 8 minutes
+       each to one of about 3. The second block is not built yet.
      - .ci/run time in each closing note.
