@@ -233,9 +233,9 @@ the slowest followers with the fastest filter (R and C low), and f0 there
 stays 22 % or more under eq. (10) in every stable attempt while ff is near
 it. The notch never passed 12 dB in any attempt, stable or not. A5 left
 Q centred at 0.98 at tt, and its spread over Monte Carlo (0.899 to 1.054
-in run S7) put one sample under 0.9, so A6 and A6b
-moved node a's resistor in 0.5 kΩ steps: 11 kΩ takes Q over 1.1 at ss, and
-11.5 kΩ is the cell as built.
+in run S7) put one sample under 0.9, so A6 and A6b moved node a's resistor
+in 0.5 kΩ steps: 11 kΩ takes Q over 1.1 at ss, and 11.5 kΩ is the cell as
+built.
 
 Results
 -------
@@ -320,11 +320,11 @@ not built yet, and it is the place where power-up itself will be judged.
 
 Rows 1 and 5 have had the three recorded attempts that the procedure asks
 for (A3, A4 and A5 on f0, and A2, A4 and A5 on the notch, with the variants
-A2b to A2d and A5b), and with the analysis of DR-19 they show that the
+A2b to A2d and A5b), and with the analysis of DR-19 they indicate that the
 paper's form with these cells cannot meet them while it is stable: the
 stable followers lag 31 to 58° at f0, and the notch needs 3° in all. They
 stay open with their best stable figures. Whether they may stand at a
-release as out of reach is decided at review, and the integrating form
-(its own block) is where the project meets them. The VM highpass at
+release as out of reach is decided at review. The integrating form, a
+block of its own, is the project's route to them. The VM highpass at
 100·f0 is −32 to −34 dB instead of 0 dB, because the followers have rolled
 off by 400 MHz.
