@@ -12,11 +12,11 @@ from pathlib import Path
 from .units import QuantityError
 
 def views(out: Path, commit: bool) -> None:
-    from .blocks.ddcc import cell, cells
+    from .blocks.ddcc import cell, cells, integrating_cells
 
     for kind in ("gds", "spice", "lef"):
         (out / kind).mkdir(parents=True, exist_ok=True)
-    for name, (variant, sizing) in cells().items():
+    for name, (variant, sizing) in {**cells(), **integrating_cells()}.items():
         block = cell(name, variant, sizing)
         with tempfile.TemporaryDirectory(dir=out) as staging:
             written = block.write(staging)
@@ -27,12 +27,14 @@ def views(out: Path, commit: bool) -> None:
             shutil.copy(out / "spice" / f"{name}.spice", Path("netlists") / f"{name}.spice")
             shutil.copy(out / "lef" / f"{name}.lef", Path("lef") / f"{name}.lef")
 
-    # the biquad has a schematic only so far
+    # the biquads have a schematic only so far
     from .blocks.biquad import Biquad
-    written = Biquad().write(out / "spice")
-    print(f"biquad: {written} (schematic)", file=sys.stderr)
-    if commit:
-        shutil.copy(written, Path("netlists") / "biquad.spice")
+    for form in ("paper", "integrating"):
+        block = Biquad(form=form)
+        written = block.write(out / "spice")
+        print(f"{block.name}: {written} (schematic)", file=sys.stderr)
+        if commit:
+            shutil.copy(written, Path("netlists") / f"{block.name}.spice")
 
 
 def main(argv=None) -> int:

@@ -1,4 +1,4 @@
-* DDCC loop gain with 4 pF on X, the feedback gate opened at XF
+* DDCC loop gain with the load on X (4 pF, or a resistor and its capacitance), the feedback gate opened at XF
 Vdd vdd 0 {vdd}
 Vcm cm 0 0.7
 Ib ibias 0 {ibias}

@@ -10,7 +10,7 @@ E1 y1 cm d 0 0.5
 E2 y2 cm d 0 -0.5
 Ib ibias 0 pwl(0 0 1u {ibias})
 Xdut vdd 0 ibias y1 y2 y2 x z {cell}
-Cl x cm 4p
+{load}
 Vz z cm 0
 * Convergence aid: the operating point goes straight to source stepping in 200 fixed steps,
 * which ramps the supplies as at power-up. A direct attempt, gmin stepping, a shunt at every

@@ -1,9 +1,9 @@
-* Z output resistance with every Y at mid-rail and 4 pF on X, at three Z levels
+* Z output resistance with every Y at mid-rail and the load on X (4 pF, or 10 kOhm and its capacitance), at three Z levels
 Vdd vdd 0 {vdd}
 Vcm cm 0 0.7
 Ib ibias 0 {ibias}
 Xdut vdd 0 ibias cm cm cm x z {cell}
-Cl x cm 4p
+{load}
 Vz z zs dc 0
 Vzs zs 0 dc 0.7 ac 1
 

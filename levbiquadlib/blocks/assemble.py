@@ -128,7 +128,14 @@ class Spine:
                 low, high = 0.0, high - low
             elif self.edge > 0 and high > self.edge:
                 low, high = low - (high - self.edge), self.edge
-        return snap(low), snap(high)
+        low, high = snap(low), snap(high)
+        # rounding both ends to the grid can take a short spine under met3.6's area
+        if high - low < SPINE_MIN - 1e-9:
+            if self.edge is not None and self.edge > 0 and high >= self.edge:
+                low = snap(high - SPINE_MIN)
+            else:
+                high = snap(low + SPINE_MIN)
+        return low, high
 
 
 @dataclass

@@ -23,7 +23,7 @@ import numpy as np
 
 from ..gmid import Tables
 from ..prims.res import PolyResistor
-from ..units import QuantityError, quantity
+from ..units import QuantityError, length_um, quantity
 
 PFET = "pfet_01v8_lvt"
 NFET = "nfet_01v8_lvt"
@@ -168,6 +168,9 @@ class Sizing:
     # 4:1 mirror of the minus cell); the X stage's counts unless knob C scales them
     z_source: int | None = None
     z_sink: int | None = None
+    # the input pairs drawn between the NMOS and the PMOS regions, beside the fold, which
+    # keeps the fold nodes short
+    pairs_by_fold: bool = False
     notes: dict = field(default_factory=dict, compare=False)
 
     def __post_init__(self):
@@ -309,13 +312,21 @@ def size(budget: Budget = Budget(), tables: Tables | None = None, *, i_tail: flo
          gm_id_sink: float = 15.0, drain_room_n: float = 0.20, drain_room_p: float = 0.30,
          pm_target: float = 80.0, zero_ratio: float = 32.0,
          dc_gain: float = 40.0, r_a: float | None = None, z_ratio: float = 1.0,
-         crossover_r: float = 30e6) -> Sizing:
+         crossover_r: float = 30e6, c_a: float | None = None, pair: int = 16, lin: float = 0.9,
+         load: int = 12, lpc: float = 0.5, wp: float = 2.0, lp: float = 1.0,
+         cascode_share: float = 0.5, lf: float = 6.0, pairs_by_fold: bool = False) -> Sizing:
     """Pick currents, finger counts, lengths and resistors for one DDCC from the budget.
 
     With a capacitor on X, node a's resistor comes from pm_target unless r_a (ohms) is
     given; with budget.r_load set, node a's capacitor sets the loop's crossover at
-    crossover_r (Hz) and its resistor puts the zero there. z_ratio scales the Z stage's
-    fingers against the X stage's (knob C).
+    crossover_r (Hz) unless c_a (farads) gives it, and its resistor puts the zero there
+    unless r_a is given. z_ratio scales the Z stage's fingers against the X stage's
+    (knob C). pair and lin are the fingers and length (um) of each native input
+    device, load the fingers of each side of the folded mirror, and lpc the length
+    (um) of the PMOS cascodes, wp and lp the finger width and length (um) of the PMOS
+    current sources, and cascode_share the fingers of the X and Z PMOS cascodes against
+    those of their sources. lf is the length (um) of the fold sources, and pairs_by_fold
+    draws the input pairs next to the fold.
     """
     tables = tables or Tables()
     quantity(i_tail, "A", "i_tail", lo=1e-6, hi=50e-6)
@@ -326,11 +337,23 @@ def size(budget: Budget = Budget(), tables: Tables | None = None, *, i_tail: flo
     quantity(crossover_r, "Hz", "crossover_r", lo=1e6, hi=200e6)
     quantity(i_cascode, "A", "i_cascode", lo=0.5e-6, hi=i_tail * 2)
     quantity(linear, "V", "linear", lo=0.02, hi=0.5)
+    if c_a is not None:
+        quantity(c_a, "F", "c_a", lo=20e-15, hi=5e-12)
+    if pair < 4 or pair % 4:
+        raise QuantityError("pair", f"{pair} fingers do not split into the pair's two halves of whole units")
+    length_um(lin, "lin", lo=0.5, hi=0.908)
+    if load < 4 or load % 4:
+        raise QuantityError("load", f"{load} fingers do not cross over two lines in whole units")
+    length_um(lpc, "lpc", lo=0.35, hi=2.0)
+    length_um(wp, "wp", lo=1.0, hi=8.0)
+    length_um(lp, "lp", lo=0.5, hi=4.0)
+    length_um(lf, "lf", lo=1.0, hi=8.0)
+    if not 0.25 <= cascode_share <= 2:
+        raise QuantityError("cascode_share", f"{cascode_share} is outside 0.25 to 2")
     notes: dict[str, float] = {}
 
     # PMOS family: every source a whole number of equal fingers
-    wp, lp = 2.0, 1.0
-    family = tables.lookup(PFET, wp, lp, gm_id_family)
+    family = _nearest(tables, PFET, min((1.0, 2.0), key=lambda width: abs(width - wp)), lp).at_gm_id(gm_id_family)
     unit = family["id_per_w"] * wp
     ref = 2
     ibias = round(ref * unit * 2e6) / 2e6            # to 0.5 uA
@@ -358,7 +381,7 @@ def size(budget: Budget = Budget(), tables: Tables | None = None, *, i_tail: flo
         raise QuantityError("i_tail", f"{i_tail * 1e6:g} uA is not a whole number of {unit * 1e6:g} uA family fingers")
 
     # fold: each side carries both its tails and the cascode current
-    wf, lf = 3.0, 6.0
+    wf = 3.0
     fold_ref, fold_feed = 4, 2
     per_fold_finger = fold_feed * tail_finger / fold_ref
     fold = round((2 * i_tail + i_cascode) / per_fold_finger)
@@ -367,20 +390,19 @@ def size(budget: Budget = Budget(), tables: Tables | None = None, *, i_tail: flo
         raise QuantityError("i_cascode", "the fold carries no more than the tails")
 
     # degeneration: the tail current times R sets the pair's linear range
-    win, lin = 6.0, 0.9
-    pair = 16
+    win = 6.0
     r_degen = round(linear / i_tail / 1e3) * 1e3
     notes.update(linear=linear)
 
     # load mirror: R_L lifts node b to the sink's gate level, so both fold cascodes see one drain voltage
-    wl, ll, load = 1.0, 1.0, 12
+    wl, ll = 1.0, 1.0
     load_curve = tables.curve(NFET, "tt", wl, ll)
     vgs_load = float(np.interp(i_cascode / load / wl, load_curve.id_per_w, load_curve.vgs))
     r_load = round(max(sink_point["vgs"] - vgs_load, 0.02) / i_cascode / 1e3) * 1e3
 
     # cascodes
-    wpc, lpc = 2.0, 0.5
-    cascode_p = _even(source / 2)
+    wpc = 2.0
+    cascode_p = _even(source * cascode_share)
     fold_cascode = 4
     wnc, lnc = 1.0, 0.35
 
@@ -398,7 +420,7 @@ def size(budget: Budget = Budget(), tables: Tables | None = None, *, i_tail: flo
     notes.update(vnc=vnc, vpc=budget.vdd - vsg_gen)
 
     # node-a resistance for the phase margin: two poles, X (4 pF) and node a
-    native = tables.curve(NATIVE, "tt", win, 0.9).at_density(i_tail / (pair * win))
+    native = _nearest(tables, NATIVE, win, lin).at_density(i_tail / (pair * win))
     gm_native = native["gm_id"] * i_tail
     g_side = 1 / (r_degen + 2 / gm_native)
     gm_a = 2 * g_side
@@ -419,8 +441,13 @@ def size(budget: Budget = Budget(), tables: Tables | None = None, *, i_tail: flo
     else:
         # into a resistor node a integrates: its capacitor sets the crossover and r_a
         # puts a zero there, since X adds a pole of its own not far above
-        c_a = gm_a * gm_sink * budget.r_load / (2 * math.pi * crossover_r)
-        cap = _even(c_a / (wca * lca * COX_LVT))
+        if c_a is None:
+            c_a = gm_a * gm_sink * budget.r_load / (2 * math.pi * crossover_r)
+            cap = _even(c_a / (wca * lca * COX_LVT))
+        else:
+            # a capacitor under the least of the 8 x 4 um fingers is drawn as two narrow fingers
+            wca, cap = 2.0, 2
+            lca = round(c_a / (cap * wca * COX_LVT) / 0.05) * 0.05
         if r_a is None:
             r_a = round(1 / (2 * math.pi * crossover_r * cap * wca * lca * COX_LVT) / 1e3) * 1e3
     z_source = _even(source * z_ratio)
@@ -441,7 +468,7 @@ def size(budget: Budget = Budget(), tables: Tables | None = None, *, i_tail: flo
                   tail_ref=tail_ref, tail=tail, fold_feed=fold_feed, win=win, lin=lin, pair=pair, wl=wl, ll=ll,
                   load=load, wn=wn, ln=ln, sink=sink, wnc=wnc, lnc=lnc, vnc_gen=vnc_gen,
                   vpc_gen=vpc_gen, r_degen=r_degen, r_load=r_load, r_a=r_a, r_b=r_b, wca=wca, lca=lca, cap=cap,
-                  z_source=z_source, z_sink=z_sink, notes=notes)
+                  z_source=z_source, z_sink=z_sink, pairs_by_fold=pairs_by_fold, notes=notes)
     return sizing
 
 
@@ -478,6 +505,46 @@ def cells(budget: Budget = Budget(), tables: Tables | None = None) -> dict[str, 
     return found
 
 
+# The integrating form's cells, one sizing for DDCC1 (Z-) and for DDCC2 and DDCC3 (Z+).
+# X drives 10 kOhm with 50 fF of wiring, and DDCC3's X is VOUT with 200 fF more, the
+# heaviest load, for which the loop keeps its margin after extraction. X and Z carry
+# 18 uA, 1.8 times the 10 uA peak of a 100 mV response at f0 into 10 kOhm. The native
+# pairs have half the first cell's fingers and the folded mirror two thirds, and the
+# fold sources are half as long and drawn beside the pairs, for the fold and mirror
+# poles; node a integrates on 380 fF. The PMOS sources are twice as long and their
+# cascodes as many as they, so that Z keeps 80 R at 0.95 V.
+R_INTEGRATING = 10e3
+X_WIRING = 50e-15
+X_VOUT = 200e-15
+INTEGRATING_PEAK = 15e-6
+INTEGRATING = dict(dc_gain=200.0, c_a=380e-15, r_a=20e3, pair=8, lin=0.9, load=8, wp=4.0, lp=2.0,
+                   cascode_share=1.0, lpc=1.0, lf=3.0, pairs_by_fold=True)
+
+
+def integrating_cells(budget: Budget = Budget(), tables: Tables | None = None) -> dict[str, tuple[str, Sizing]]:
+    """Variant and sizing of each DDCC cell of the integrating form: ddcc_integrating_minus (DDCC1)
+    and ddcc_integrating (DDCC2 and DDCC3)."""
+    tables = tables or Tables()
+    own = Budget(vdd=budget.vdd, vcm=budget.vcm, c_load=X_WIRING + X_VOUT, r_load=R_INTEGRATING,
+                 supply=budget.supply, reserve=budget.reserve, x_peak=INTEGRATING_PEAK,
+                 class_a_margin=budget.class_a_margin, swing=budget.swing)
+    sizing = size(own, tables, **INTEGRATING)
+    usable = budget.supply * (1 - budget.reserve)
+    total = sizing.supply("minus") + 2 * sizing.supply("plus")
+    if total >= usable:
+        raise QuantityError("supply", f"the three DDCCs of the integrating form take {total * 1e6:.0f} uA of the "
+                                      f"{usable * 1e6:.0f} uA left after the reserve")
+    return {"ddcc_integrating_minus": ("minus", sizing), "ddcc_integrating": ("plus", sizing)}
+
+
+def _nearest(tables: Tables, model: str, w: float, l: float):
+    """The swept tt curve of model at width w whose length is nearest to l."""
+    lengths = [cl for d, c, cw, cl in tables.curves if d == model and c == "tt" and cw == w]
+    if not lengths:
+        raise QuantityError("w", f"the tables hold no {model} {w} um wide")
+    return tables.curve(model, "tt", w, min(lengths, key=lambda length: abs(length - l)))
+
+
 def _generator(tables: Tables, model: str, vgs: float, current: float, width: float) -> tuple[float, float, int]:
     """One diode finger of `width` whose |Vgs| at `current` is `vgs`; L is interpolated between swept lengths."""
     lengths = sorted({l for d, c, w, l in tables.curves if d == model and c == "tt" and w == width})
@@ -509,8 +576,8 @@ def _chunks(total: int, size: int) -> list[int]:
 def cell(name: str, variant: str = "plus", sizing: Sizing | None = None):
     """The DDCC as a Block: the schematic, layout and LEF all come from it.
 
-    Without a sizing, a cell of the biquad takes its own from cells() and any other
-    name the default size().
+    Without a sizing, a cell of either biquad takes its own from cells() or
+    integrating_cells(), and any other name the default size().
     """
     from ..prims.mirror import Mirror
     from ..prims.mos import MosRow
@@ -521,8 +588,8 @@ def cell(name: str, variant: str = "plus", sizing: Sizing | None = None):
     if variant not in VARIANTS:
         raise QuantityError("variant", f"'{variant}' is not one of {', '.join(VARIANTS)}")
     if sizing is None:
-        biquad = cells()
-        sizing = biquad[name][1] if name in biquad else size()
+        known = {**cells(), **integrating_cells()}
+        sizing = known[name][1] if name in known else size()
     s = sizing
     for argument in ("ref", "tail_feed", "source", "vnc_feed", "sink", "cascode_p", "tail_ref", "tail", "fold_feed",
                      "fold_ref", "fold", "load", "pair", "fold_cascode", "cap", "z_source", "z_sink"):
@@ -584,7 +651,12 @@ def cell(name: str, variant: str = "plus", sizing: Sizing | None = None):
                 ("fa", "a", s.fold_cascode), ("fb", "b", s.fold_cascode)]
     if minus:
         branches.append(("dp", "d", s.cascode_p // 2))
-    cascodes = CommonGate(PFET, s.wpc, s.lpc, "vpc", branches, body="VDD", name=f"{name}_pcas")
+    if s.cascode_p > s.source // 2:
+        # cascodes as many as their sources: the output branches and the fold take a row each
+        cascodes = [CommonGate(PFET, s.wpc, s.lpc, "vpc", branches[:2], body="VDD", name=f"{name}_pcas"),
+                    CommonGate(PFET, s.wpc, s.lpc, "vpc", branches[2:], body="VDD", name=f"{name}_pfcas")]
+    else:
+        cascodes = [CommonGate(PFET, s.wpc, s.lpc, "vpc", branches, body="VDD", name=f"{name}_pcas")]
     vpc_diode = MosRow(PFET, s.vpc_gen[0], s.vpc_gen[1], ["VDD", "vpc"], ["vpc"], "VDD", name=f"{name}_vpc")
     family = Mirror(PFET, s.wp, s.lp,
                     ":".join(str(unit(k)) for k in (s.ref, s.tail_feed, s.vnc_feed)),
@@ -608,8 +680,13 @@ def cell(name: str, variant: str = "plus", sizing: Sizing | None = None):
         folds.append(Mirror(PFET, s.wf, s.lf, f"{size_}:{size_}", diode=False, gate="vpf", source="VDD",
                             drains=("fa", "fb"), body="VDD", name=f"{name}_fold{index}"))
     # two wells, so that no PMOS diffusion lies more than 15 um from a tap (LU.3)
-    pmos = [[cascodes, vpc_diode, family]] + [[row] for row in outputs]
-    return Block(name, list(PORTS), [Region("psub", "VSS", [[row] for row in capacitor]),
-                                     Region("psub", "VSS", passives), Region("psub", "VSS", inputs),
-                                     Region("psub", "VSS", nmos), Region("nwell", "VDD", pmos),
-                                     Region("nwell", "VDD", [[row] for row in folds])])
+    if len(cascodes) > 1:
+        pmos = [[cascodes[0]], [cascodes[1], vpc_diode, family]] + [[row] for row in outputs]
+    else:
+        pmos = [[cascodes[0], vpc_diode, family]] + [[row] for row in outputs]
+    regions = [Region("psub", "VSS", [[row] for row in capacitor]), Region("psub", "VSS", passives),
+               Region("psub", "VSS", inputs), Region("psub", "VSS", nmos), Region("nwell", "VDD", pmos),
+               Region("nwell", "VDD", [[row] for row in folds])]
+    if s.pairs_by_fold:
+        regions[2], regions[3] = regions[3], regions[2]
+    return Block(name, list(PORTS), regions)

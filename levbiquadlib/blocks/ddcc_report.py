@@ -44,11 +44,9 @@ def _falls_to(magnitude, level: float, low: float = 1e3, high: float = 1e10) -> 
     return low
 
 
-def hand(sizing: Sizing, budget: Budget, tables: Tables) -> dict[str, float]:
-    """The loop (X with the load, node a with R_A, its capacitor and its own capacitance), the pair's
-    gm ratio and r_z from gds."""
+def _first_stage(sizing: Sizing, tables: Tables) -> dict[str, float]:
+    """The input stage into node a: its transconductance and the poles of the fold nodes and node b."""
     notes = sizing.notes
-    gm_sink, cap_a, r_a, c_node_a = notes["gm_sink"], notes["cap_a"], notes["r_node_a"], notes["c_node_a"]
     # Node a as the report takes it, finer than the sizing's own figure: the sources of
     # the native pair move with the signal, so the body raises the degeneration by
     # (1 + eta); and the fold source's own conductance takes part of each drain current
@@ -62,10 +60,6 @@ def hand(sizing: Sizing, budget: Budget, tables: Tables) -> dict[str, float]:
     gds_fold = fold_source["gds_id"] * sizing.i_fold + 2 * native["gds_id"] * sizing.i_tail
     share = gm_cascode / (gm_cascode + gds_fold)
     g_side = share / (sizing.r_degen * (1 + NATIVE_ETA) + 2 / notes["gm_native"])
-    gm_a = 2 * g_side
-    crossover = gm_a * r_a * gm_sink / budget.c_load
-    pole_a = 1 / (r_a * cap_a)
-    zero = 1 / (r_a * c_node_a)
     # the load mirror carries half the signal, through the pole of its diode node b
     load = tables.curve(NFET, "tt", sizing.wl, sizing.ll).at_density(i_cascode / sizing.load / sizing.wl)
     gm_load = 1 / (1 / (load["gm_id"] * i_cascode) + sizing.r_load)
@@ -78,7 +72,26 @@ def hand(sizing: Sizing, budget: Budget, tables: Tables) -> dict[str, float]:
 
     c_fold = drains(sizing.win, 2 * sizing.pair) + drains(sizing.wf, sizing.fold)
     c_fold += 2 / 3 * sizing.fold_cascode * fold_cascode["cgg_per_w"] * sizing.wpc
-    pole_f = gm_cascode / c_fold
+    # node a's own resistance: the fold cascode lifts the fold node's conductance by its
+    # gain, and the load's cascode lifts the load and its resistor
+    load_cascode = tables.curve(NFET, "tt", sizing.wl, sizing.ll).at_density(i_cascode / sizing.load / sizing.wl)
+    r_up = fold_cascode["gm_id"] / fold_cascode["gds_id"] / gds_fold
+    r_down = load_cascode["gm_id"] / load_cascode["gds_id"] * (1 / (load["gds_id"] * i_cascode) + sizing.r_load)
+    return {"share": share, "g_side": g_side, "gm_a": 2 * g_side, "pole_b": pole_b,
+            "pole_f": gm_cascode / c_fold, "r_out": r_up * r_down / (r_up + r_down)}
+
+
+def hand(sizing: Sizing, budget: Budget, tables: Tables) -> dict[str, float]:
+    """The loop (X with the load, node a with R_A, its capacitor and its own capacitance), the pair's
+    gm ratio and r_z from gds."""
+    notes = sizing.notes
+    gm_sink, cap_a, r_a, c_node_a = notes["gm_sink"], notes["cap_a"], notes["r_node_a"], notes["c_node_a"]
+    stage = _first_stage(sizing, tables)
+    share, g_side, gm_a = stage["share"], stage["g_side"], stage["gm_a"]
+    pole_b, pole_f = stage["pole_b"], stage["pole_f"]
+    crossover = gm_a * r_a * gm_sink / budget.c_load
+    pole_a = 1 / (r_a * cap_a)
+    zero = 1 / (r_a * c_node_a)
 
     def loop(f):
         s = 2j * math.pi * f
@@ -96,18 +109,6 @@ def hand(sizing: Sizing, budget: Budget, tables: Tables) -> dict[str, float]:
     gain_10k = gm_a * (r_a + sizing.r_b) * gm_sink * 10e3
     beta_10k = gain_10k / (1 + gain_10k)
 
-    # r_z: each cascoded side is gm/gds of the cascode times ro of the device under it
-    i_z = sizing.z_source * sizing.unit
-    per_n = i_z / sizing.z_sink
-    main_n = tables.curve(NFET, "tt", sizing.wn, sizing.ln).at_density(per_n / sizing.wn)
-    cas_n = tables.curve(NFET, "tt", sizing.wnc, sizing.lnc).at_density(per_n / sizing.wnc)
-    main_p = tables.curve(PFET, "tt", sizing.wp, sizing.lp).at_density(sizing.unit / sizing.wp)
-    per_pc = i_z / sizing.cascode_p
-    cas_p = tables.curve(PFET, "tt", sizing.wpc, sizing.lpc).at_density(per_pc / sizing.wpc)
-    ro_n = 1 / (main_n["gds_id"] * i_z)
-    ro_p = 1 / (main_p["gds_id"] * i_z)
-    side_n = cas_n["gm_id"] / cas_n["gds_id"] * ro_n
-    side_p = cas_p["gm_id"] / cas_p["gds_id"] * ro_p
     return {
         "crossover_hz": unity,
         "pole_a_hz": pole_a / (2 * math.pi),
@@ -122,8 +123,24 @@ def hand(sizing: Sizing, budget: Budget, tables: Tables) -> dict[str, float]:
         "pair_gm_us": g_side * 1e6,
         "node_a_gain": gm_a * (r_a + sizing.r_b),
         "fold_share": share,
-        "rz_mid_ohm": side_n * side_p / (side_n + side_p),
+        "rz_mid_ohm": _rz(sizing, tables),
     }
+
+
+def _rz(sizing: Sizing, tables: Tables) -> float:
+    """r_z at mid-rail: each cascoded side is gm/gds of the cascode times ro of the device under it."""
+    i_z = sizing.z_source * sizing.unit
+    per_n = i_z / sizing.z_sink
+    main_n = tables.curve(NFET, "tt", sizing.wn, sizing.ln).at_density(per_n / sizing.wn)
+    cas_n = tables.curve(NFET, "tt", sizing.wnc, sizing.lnc).at_density(per_n / sizing.wnc)
+    main_p = _swept(tables, PFET, sizing.wp, sizing.lp).at_density(sizing.unit / sizing.wp)
+    per_pc = i_z / sizing.cascode_p
+    cas_p = tables.curve(PFET, "tt", sizing.wpc, sizing.lpc).at_density(per_pc / sizing.wpc)
+    ro_n = 1 / (main_n["gds_id"] * i_z)
+    ro_p = 1 / (main_p["gds_id"] * i_z)
+    side_n = cas_n["gm_id"] / cas_n["gds_id"] * ro_n
+    side_p = cas_p["gm_id"] / cas_p["gds_id"] * ro_p
+    return side_n * side_p / (side_n + side_p)
 
 
 def _opened(netlist: str) -> str:
@@ -167,8 +184,8 @@ def simulate(found: dict[str, tuple[str, Sizing]], corner: str, folder: Path,
     for label, netlist, cell in (("ddcc", plus, "ddcc"), ("ddcc_minus", minus, "ddcc_minus")):
         values = {"cell": cell, "ibias": sizing.ibias}
         figures = run(bench("follower"), [netlist], dict(values, load=CAPACITIVE))
-        figures.update(run(bench("rz"), [netlist], values))
-        margins = run(bench("margins"), [netlist], dict(values, tail_model=sizing.tail_model))
+        figures.update(run(bench("rz"), [netlist], dict(values, load=GROUNDED)))
+        margins = run(bench("margins"), [netlist], dict(values, tail_model=sizing.tail_model, load=GROUNDED))
         if margins.get("rails_ok") != 1:
             raise spice.SimulationError(f"{cell} at {corner}: the margins run left the supply (rails_ok {margins.get('rails_ok')})")
         figures.update(margins)
@@ -191,6 +208,7 @@ def simulate(found: dict[str, tuple[str, Sizing]], corner: str, folder: Path,
 
 
 CAPACITIVE = "Cl x xl 4p"
+GROUNDED = "Cl x cm 4p"
 RESISTIVE = f"Rl x xl {R4:g}\nCx x cm {X_STRAY:g}"
 RESISTIVE_OPEN = f"Rl x cm {R4:g}\nCx x cm {X_STRAY:g}"
 
