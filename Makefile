@@ -27,9 +27,10 @@ signoff: views
 test:
 	$(PYTHON) -m pytest -q
 
-# sizing report of the DDCC, schematic level, at the three corners
+# sizing reports of the DDCC cells of both forms, schematic level, at the three corners
 sizing:
 	$(PYTHON) -m levbiquadlib ddcc-report -o doc/ddcc_sizing.txt
+	$(PYTHON) -m levbiquadlib ddcc-report --form integrating -o doc/ddcc_integrating_sizing.txt
 
 # Z+ and Z- current transfer over +-25 uA on the extracted cells
 alpha: views

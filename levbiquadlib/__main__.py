@@ -50,6 +50,8 @@ def main(argv=None) -> int:
     report = commands.add_parser("ddcc-report", help="size the DDCC and simulate the sizing figures")
     report.add_argument("-o", "--out", type=Path, help="write the report here as well")
     report.add_argument("--corners", default="tt,ss,ff")
+    report.add_argument("--form", choices=("paper", "integrating"), default="paper",
+                        help="the cells of the paper's form (default) or of the integrating form")
     commands.add_parser("characterise", help="tracking errors of the DDCC from signoff's bench runs")
     check = commands.add_parser("proof", help="the ideal network in ngspice against the sympy model")
     check.add_argument("--deck", type=Path, help="write the ideal network's deck here and run nothing")
@@ -58,7 +60,8 @@ def main(argv=None) -> int:
         if args.command == "views":
             views(args.out, args.commit)
         elif args.command == "ddcc-report":
-            from .blocks.ddcc_report import report as make_report
+            from .blocks.ddcc_report import report, report_integrating
+            make_report = report_integrating if args.form == "integrating" else report
             text = make_report(args.corners.split(","))
             print(text)
             if args.out:

@@ -24,15 +24,17 @@ def _cells(line: str) -> str:
     return line
 
 
-def derive(base: str, header: str, swaps: list[tuple[str, str]], tail: list[str] = ()) -> str:
-    """The base deck with its opening comments replaced, its cells renamed, each swap made once
-    and tail put before .endc; a swap that finds nothing is an error."""
+def derive(base: str, header: str, swaps: list[tuple], tail: list[str] = ()) -> str:
+    """The base deck with its opening comments replaced, its cells renamed, each swap (old, new and
+    the times old is found, once unless given) made and tail put before .endc; a swap that finds
+    old another number of times is an error."""
     lines = (BASE / base).read_text().splitlines()
     start = next(index for index, line in enumerate(lines) if not line.startswith("*"))
     text = "\n".join([header.rstrip()] + [_cells(line) for line in lines[start:]]) + "\n"
-    for old, new in swaps:
-        if text.count(old) != 1:
-            raise ValueError(f"{base}: '{old}' is found {text.count(old)} times, not once")
+    for old, new, *times in swaps:
+        times = times[0] if times else 1
+        if text.count(old) != times:
+            raise ValueError(f"{base}: '{old}' is found {text.count(old)} times, not {times}")
         text = text.replace(old, new)
     if tail:
         text = text.replace("\n.endc\n", "\n" + "\n".join(tail) + "\n.endc\n")
@@ -53,7 +55,10 @@ CHAR = f"""* Integrating DDCC DC characterisation: supply, beta of each Y over t
 * idd_*_ua: current out of VDD with every Y at mid-rail, IBIAS reference included.
 * beta*: dV(X)/dV(Y) with the other inputs at mid-rail, X into 10 kOhm and 50 fF and Z
 * at mid-rail; beta2 is taken against -V(Y2) so that every beta reads +1. The bare
-* name is the slope at 0.7 V, _min and _max its extremes for Y from 0.45 to 0.95 V.
+* name is the slope at 0.7 V, _min and _max its extremes while X moves from 0.45 to
+* 0.80 V (Y1 and Y3 from 0.45 to 0.80 V, Y2 from 0.60 to 0.95 V). The ramps stop where X
+* reaches 0.85 V, the 15 uA into 10 kOhm that the 18 uA class-A X stage is sized for, so
+* that X never clips and the loop has no recovery to make in the windows.
 * rz_*_kohm: Z output resistance from the slope of the Z current at 0.45 (low),
 * 0.7 (mid) and 0.95 V (high), every Y at mid-rail, and _least the least of the three.
 * The sweeps are one slow transient. VDD, the mid-rail and IBIAS rise from zero in
@@ -185,7 +190,18 @@ def decks() -> dict[str, str]:
                                                   ("Clm xm cm 4p", f"Clm xm cm {WIRING}")]),
         "ddcc_char.sp": derive("ddcc_char.sp", CHAR,
                                [("Clp xp cm 4p", f"Rlp xp cm {R}\nClp xp cm {WIRING}"),
-                                ("Clm xm cm 4p", f"Rlm xm cm {R}\nClm xm cm {WIRING}")],
+                                ("Clm xm cm 4p", f"Rlm xm cm {R}\nClm xm cm {WIRING}"),
+                                ("Vy1 y1 0 pwl(0 0 1u 0.7 5u 0.7 7u 0.7 13u 0.4 25u 1.0 31u 0.7)",
+                                 "Vy1 y1 0 pwl(0 0 1u 0.7 5u 0.7 7u 0.7 13u 0.4 22u 0.85 25u 0.85 28u 0.7)"),
+                                ("Vy2 y2 0 pwl(0 0 1u 0.7 5u 0.7 31u 0.7 37u 0.4 49u 1.0 55u 0.7)",
+                                 "Vy2 y2 0 pwl(0 0 1u 0.7 5u 0.7 31u 0.7 34u 0.55 40u 0.55 49u 1.0 55u 0.7)"),
+                                ("Vy3 y3 0 pwl(0 0 1u 0.7 5u 0.7 55u 0.7 61u 0.4 73u 1.0 79u 0.7)",
+                                 "Vy3 y3 0 pwl(0 0 1u 0.7 5u 0.7 55u 0.7 61u 0.4 70u 0.85 73u 0.85 76u 0.7)"),
+                                ("* Y from 0.45 to 0.95 V: 14 to 24 us, 38 to 48 us and 62 to 72 us;",
+                                 "* X from 0.45 to 0.80 V: 14 to 21 us, 41 to 48 us and 62 to 69 us;"),
+                                ("from=14u to=24u", "from=14u to=21u", 4),
+                                ("from=38u to=48u", "from=41u to=48u", 4),
+                                ("from=62u to=72u", "from=62u to=69u", 4)],
                                [f"let rz_{tag}_least_kohm = min(rz_{tag}_low_kohm, min(rz_{tag}_mid_kohm, "
                                 f"rz_{tag}_high_kohm))" for tag in ("p", "m")] +
                                ["print rz_p_least_kohm rz_m_least_kohm"]),

@@ -9,10 +9,13 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from .. import spice
 from ..gmid import Tables
 from ..units import QuantityError
-from .ddcc import NATIVE, NFET, PFET, R4, STRIP, X_STRAY, Budget, Sizing, cells
+from .ddcc import (NATIVE, NFET, PFET, R4, R_INTEGRATING, STRIP, X_STRAY, X_VOUT, X_WIRING, Budget, Sizing, cells,
+                   integrating_cells)
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches" / "sizing"
@@ -351,4 +354,270 @@ def report(corners=CORNERS, budget: Budget = Budget()) -> str:
         total = abs(beta) + abs(beta_minus) + abs(alpha_plus) + abs(alpha_minus)
         write(f"  {corner}: lag alone (alpha1, alpha3, beta12, beta31) {total:.1f} deg at f0, notch about "
               f"{-20 * math.log10(math.radians(total)):.1f} dB at Q = 1 against the 25 dB of row 5 (3 deg)")
+    return "\n".join(out) + "\n"
+
+
+# The integrating form: each place's load on X, and the Z bar
+PLACES = (("DDCC1", "ddcc_integrating_minus", X_WIRING), ("DDCC2", "ddcc_integrating", X_WIRING),
+          ("DDCC3", "ddcc_integrating", X_WIRING + X_VOUT))
+# xhigh_po at its high corner over typical, 2300 against 2000 ohm a square in the kit
+RES_HIGH = 1.15
+RZ_BAR = 80 * R_INTEGRATING * RES_HIGH
+
+
+def x_capacitance(sizing: Sizing, tables: Tables) -> float:
+    """The cell's own capacitance at X: the drains of the two X cascodes and the feedback gate,
+    of which a third is left, because the native's source follows it."""
+    per_sink = sizing.i_out / sizing.sink
+    sink = tables.curve(NFET, "tt", sizing.wnc, sizing.lnc).at_density(per_sink / sizing.wnc)
+    source = tables.curve(PFET, "tt", sizing.wpc, sizing.lpc).at_density(sizing.i_out / sizing.cascode_p / sizing.wpc)
+    native = tables.curve(NATIVE, "tt", sizing.win, sizing.lin).at_density(sizing.i_tail / sizing.pair / sizing.win)
+    return (sizing.sink * sink["cdd_per_w"] * sizing.wnc + sizing.cascode_p * source["cdd_per_w"] * sizing.wpc
+            + sizing.pair * native["cgg_per_w"] * sizing.win / 3)
+
+
+def gm_kept(sizing: Sizing, tables: Tables, swing: float = 0.225) -> float:
+    """The split-tail pair's transconductance at `swing` between its gates over that at rest, from the
+    native's tt curve: each device carries its tail plus or minus the resistor's current, and the
+    gates differ by the two Vgs and that current times the resistor. The tails are taken as
+    saturated."""
+    curve = tables.curve(NATIVE, "tt", sizing.win, sizing.lin)
+    width = sizing.pair * sizing.win
+    tail = sizing.i_tail
+
+    def vgs(current):
+        return float(np.interp(current / width, curve.id_per_w, curve.vgs))
+
+    def drive(current):
+        return vgs(tail + current) - vgs(tail - current) + current * sizing.r_degen * (1 + NATIVE_ETA)
+
+    def current_at(vd):
+        low, high = 0.0, tail * (1 - 1e-6)
+        for _ in range(80):
+            middle = (low + high) / 2
+            low, high = (middle, high) if drive(middle) < vd else (low, middle)
+        return low
+
+    step = 1e-3
+    rest = current_at(step) / step
+    here = (current_at(swing + step / 2) - current_at(swing - step / 2)) / step
+    return here / rest
+
+
+def hand_resistive(sizing: Sizing, tables: Tables, c_x: float, r_load: float = R_INTEGRATING) -> dict[str, float]:
+    """The loop into r_load and c_x plus the cell's own X capacitance: node a integrates on its
+    capacitor, with R_A's zero, r_b to node b and its own resistance, the fold and node b poles as
+    for the capacitive load, and X's pole."""
+    notes = sizing.notes
+    stage = _first_stage(sizing, tables)
+    gm_a, gm_sink = stage["gm_a"], notes["gm_sink"]
+    c_own, c_a, r_a = notes["cap_a"], notes["c_node_a"], sizing.r_a
+    c_total = c_x + x_capacitance(sizing, tables)
+
+    def loop(f):
+        s = 2j * math.pi * f
+        branch = 1 / (r_a + 1 / (s * c_a + 1 / sizing.r_b))
+        node_a = 1 / (s * c_own + 1 / stage["r_out"] + branch)
+        x = r_load / (1 + s * r_load * c_total)
+        return (gm_a * node_a * gm_sink * x / (1 + s / stage["pole_f"])
+                * (1 + 1 / (1 + s / stage["pole_b"])) / 2)
+
+    def closed(f):
+        return loop(f) / (1 + loop(f))
+
+    unity = _falls_to(lambda f: abs(loop(f)), 1)
+    dc = abs(loop(1.0))
+    return {
+        "crossover_hz": unity,
+        "phase_margin_deg": 180 + math.degrees(cmath.phase(loop(unity))),
+        "loop_dc_db": 20 * math.log10(dc),
+        "beta_dc": dc / (1 + dc),
+        "beta_phase_tt_deg": math.degrees(cmath.phase(closed(4e6))),
+        "beta_phase_ss_deg": math.degrees(cmath.phase(closed(5.4e6))),
+        "x_pole_hz": 1 / (2 * math.pi * r_load * c_total),
+        "x_own_ff": x_capacitance(sizing, tables) * 1e15,
+        "rz_mid_ohm": _rz(sizing, tables),
+        "gm_kept": gm_kept(sizing, tables, sizing.notes.get("swing", 0.225)),
+    }
+
+
+def resistive(c_x: float, grounded: bool = False) -> str:
+    """X into 10 kOhm, through the 0 V source Vl unless grounded, and c_x to mid-rail."""
+    through = "cm" if grounded else "xl"
+    return f"Rl x {through} {R_INTEGRATING:g}\nCx x cm {c_x:g}"
+
+
+def simulate_integrating(found: dict[str, tuple[str, Sizing]], corner: str, folder: Path) -> dict[str, dict]:
+    """Schematic-level runs for the integrating form's cells: each place's follower and opened loop, r_z,
+    the headroom margins and the input pairs across the allpass swing."""
+    folder.mkdir(parents=True, exist_ok=True)
+    netlists = {}
+    for name, (variant, sizing) in found.items():
+        netlists[name] = folder / f"{name}.spice"
+        netlists[name].write_text(sizing.netlist(name, variant))
+        netlists[f"{name}_open"] = folder / f"{name}_open.spice"
+        netlists[f"{name}_open"].write_text(_opened(sizing.netlist(f"{name}_open", variant)))
+
+    def bench(name, where=BENCHES):
+        return (where / f"{name}.sp").read_text()
+
+    def run(deck, netlist, values=None):
+        return spice.run(deck, [str(netlist)], corner, values, workdir=str(folder))
+
+    results: dict[str, dict] = {}
+    for place, cell, c_x in PLACES:
+        sizing = found[cell][1]
+        values = {"cell": cell, "ibias": sizing.ibias}
+        figures = run(bench("follower"), netlists[cell], dict(values, load=resistive(c_x)))
+        opened = run(bench("loop"), netlists[f"{cell}_open"], dict(values, cell=f"{cell}_open",
+                                                                    load=resistive(c_x, grounded=True)))
+        figures.update({f"open_{key}": value for key, value in opened.items()})
+        results[place] = figures
+    for cell, (variant, sizing) in found.items():
+        values = {"cell": cell, "ibias": sizing.ibias}
+        figures = run(bench("rz"), netlists[cell], dict(values, load=resistive(X_WIRING, grounded=True)))
+        margins = run(bench("margins"), netlists[cell], dict(values, tail_model=sizing.tail_model,
+                                                             load=resistive(X_WIRING, grounded=True)))
+        if margins.get("rails_ok") != 1:
+            raise spice.SimulationError(f"{cell} at {corner}: the margins run left the supply")
+        figures.update(margins)
+        results[cell] = figures
+    pair = run(bench("ddcc_pair", ROOT / "benches" / "integrating"), netlists["ddcc_integrating_minus"])
+    if pair.get("rails_ok") != 1:
+        raise spice.SimulationError(f"ddcc_integrating_minus at {corner}: the pair run left the supply")
+    results["ddcc_integrating_minus"].update(pair)
+    return results
+
+
+def _alpha(corner: str, place: str, figures: dict) -> float:
+    f0 = "ss" if corner == "ss" else "tt"
+    alpha = figures[f"alpha_phase_{f0}_deg"]
+    if place == "DDCC1":
+        alpha = alpha - 180 if alpha > 0 else alpha + 180
+    return alpha
+
+
+def report_integrating(corners=CORNERS, budget: Budget = Budget()) -> str:
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown or not corners:
+        raise QuantityError("corners", f"{','.join(unknown) or 'none'} is not a list of corners from {', '.join(CORNERS)}")
+    tables = Tables()
+    found = integrating_cells(budget, tables)
+    sizing = found["ddcc_integrating"][1]
+    out = []
+    write = out.append
+
+    write("Integrating DDCC sizing report")
+    write("generated by python -m levbiquadlib ddcc-report --form integrating; do not edit")
+    write("")
+    write(f"Budget: {budget.vdd} V supply, {budget.vcm} V mid-rail, X into {R_INTEGRATING / 1e3:g} kOhm with "
+          f"{X_WIRING * 1e15:g} fF of wiring (DDCC1 and DDCC2) and {X_VOUT * 1e15:g} fF more at VOUT (DDCC3), "
+          f"{sizing.i_out * 1e6:g} uA in the X and Z stages, {budget.swing * 1e3:g} mV between the gates of a pair, "
+          f"r_z of at least 80 R at the high resistor corner ({RZ_BAR / 1e3:.0f} kOhm).")
+    write("")
+    write("Devices (fingers of W x L in um):")
+    for name, (variant, own) in found.items():
+        write(f"  {name}:")
+        for group in own.groups(variant):
+            write(f"    {group.name:4s} {group.model:14s} d={group.drain:5s} g={group.gate:5s} s={group.source:4s} "
+                  f"{group.fingers:3d} x {group.w:g} x {group.l:g}")
+        write("    resistors (sky130_fd_pr__res_xhigh_po, straight strips):")
+        for resistor in own.resistors():
+            drawn = resistor.primitive(name)
+            write(f"      {resistor.name:4s} {resistor.a:4s} to {resistor.b:4s} {resistor.ohms / 1e3:7.1f} kOhm, "
+                  f"w {resistor.w:g} um, {drawn.units} strips of {drawn.l:g} um")
+    write("")
+    write("Branch currents as the mirror ratios set them (uA):")
+    for name, (variant, own) in found.items():
+        branches = own.branches(variant)
+        write(f"  {name}: " + ", ".join(f"{branch} {value * 1e6:.2f}" for branch, value in branches.items()) +
+              f"; sum {own.supply(variant) * 1e6:.1f}")
+    total = sizing.supply("minus") + 2 * sizing.supply("plus")
+    write(f"  DDCC1 (Z-) and two Z+ cells {total * 1e6:.1f} uA against {budget.supply * 1e6:.0f} uA "
+          f"({(budget.supply - total) * 1e6:.1f} uA to spare)")
+    write("")
+
+    estimates = {place: hand_resistive(sizing, tables, c_x) for place, _, c_x in PLACES}
+    first = estimates["DDCC1"]
+    write("Hand estimate from the tables (tt):")
+    write(f"  node a {sizing.notes['c_node_a'] * 1e15:.0f} fF through {sizing.r_a / 1e3:g} kOhm, "
+          f"{sizing.r_b / 1e6:.2f} MOhm on to node b; X's own capacitance {first['x_own_ff']:.0f} fF; "
+          f"r_z {first['rz_mid_ohm'] / 1e3:.0f} kOhm at mid-rail; gm kept at +-{budget.swing * 1e3:g} mV "
+          f"{first['gm_kept']:.2f}")
+    for place, _, c_x in PLACES:
+        estimate = estimates[place]
+        write(f"  {place} ({c_x * 1e15:g} fF on X): loop {estimate['loop_dc_db']:.1f} dB at DC, crossover "
+              f"{estimate['crossover_hz'] / 1e6:.1f} MHz, X pole {estimate['x_pole_hz'] / 1e6:.0f} MHz, phase margin "
+              f"{estimate['phase_margin_deg']:.1f} deg, beta {estimate['beta_dc']:.4f}, beta phase "
+              f"{estimate['beta_phase_tt_deg']:.2f} / {estimate['beta_phase_ss_deg']:.2f} deg at 4.0 / 5.4 MHz")
+    write("")
+
+    rows = []
+    with tempfile.TemporaryDirectory() as folder:
+        with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+            runs = [pool.submit(simulate_integrating, found, corner, Path(folder) / corner) for corner in corners]
+            for corner, job in zip(corners, runs):
+                print(f"ddcc-report: simulating {corner}", file=sys.stderr)
+                rows.append((corner, job.result()))
+
+    write("ngspice on the schematic at the specification's corners (ss with low, ff with high resistors and")
+    write("capacitors), every Y at 0.7 V and Z held at 0.7 V; each place with its own load on X:")
+    write(f"  {'corner':6s} {'place':6s} {'Idd uA':>7s} {'PM open':>8s} {'PM read':>8s} {'fc MHz':>7s} "
+          f"{'beta DC':>8s} {'|beta|f0':>8s} {'beta@f0':>8s} {'alpha@f0':>8s} {'net@f0':>7s} {'Xoff mV':>8s}")
+    for corner, results in rows:
+        f0 = "ss" if corner == "ss" else "tt"
+        for place, _, _ in PLACES:
+            figures = results[place]
+            alpha = _alpha(corner, place, figures)
+            beta = figures[f"beta_phase_{f0}_deg"]
+            write(f"  {corner:6s} {place:6s} {figures['idd_ua']:7.1f} {figures['open_phase_margin_deg']:8.1f} "
+                  f"{figures['phase_margin_closed_deg']:8.1f} {figures['open_crossover_hz'] / 1e6:7.1f} "
+                  f"{figures['beta_10khz']:8.4f} {figures[f'beta_{f0}']:8.4f} {beta:8.2f} {alpha:8.2f} "
+                  f"{beta + alpha:7.2f} {figures['x_offset_mv']:8.2f}")
+    write("  PM open is the margin of the loop opened at the feedback gate, PM read the same read back from the")
+    write("  closed follower; the phases are in degrees at the corner's f0 (4.0 MHz at tt and ff, 5.4 MHz at ss),")
+    write("  alpha with the current that X's capacitance takes, and net their sum.")
+    write("")
+    write(f"Z output resistance (kOhm) at 0.45 / 0.7 / 0.95 V against {RZ_BAR / 1e3:.0f} kOhm:")
+    for corner, results in rows:
+        parts = []
+        for cell in found:
+            figures = results[cell]
+            least = min(figures["rz_low_ohm"], figures["rz_mid_ohm"], figures["rz_high_ohm"])
+            parts.append(f"{cell} {figures['rz_low_ohm'] / 1e3:.0f} / {figures['rz_mid_ohm'] / 1e3:.0f} / "
+                         f"{figures['rz_high_ohm'] / 1e3:.0f} ({'met' if least >= RZ_BAR else 'missed'})")
+        write(f"  {corner}: " + "; ".join(parts))
+    write("")
+    write("The input stage across the allpass swing (ddcc_integrating_minus, +-225 mV between the gates of each pair):")
+    for corner, results in rows:
+        figures = results["ddcc_integrating_minus"]
+        write(f"  {corner}: gm kept {figures['gm_kept_450']:.2f} / {figures['gm_kept_700']:.2f} / "
+              f"{figures['gm_kept_950']:.2f} at 0.45 / 0.7 / 0.95 V; least Vds - Vdsat of the tails "
+              f"{figures['tail_margin_450_mv']:.0f} mV at 0.45 V, of the native devices "
+              f"{figures['native_margin_950_mv']:.0f} mV at 0.95 V")
+    write("")
+    write("The three DDCCs as they sit in the integrating form (simulated Idd, uA, row 3 at 300):")
+    for corner, results in rows:
+        idd = {place: results[place]["idd_ua"] for place, _, _ in PLACES}
+        total = sum(idd.values())
+        write(f"  {corner}: DDCC1 {idd['DDCC1']:.1f} + DDCC2 {idd['DDCC2']:.1f} + DDCC3 {idd['DDCC3']:.1f} = "
+              f"{total:.1f}, {budget.supply * 1e6 - total:.1f} to spare")
+    write("  Each figure includes its own 1.5 uA IBIAS reference.")
+    write("")
+    tt = dict(rows).get("tt")
+    if tt is not None:
+        write("Hand estimate against ngspice at tt (simulated over hand):")
+        for place, cell, _ in PLACES:
+            estimate, figures = estimates[place], tt[place]
+            write(f"  {place}: crossover {figures['open_crossover_hz'] / estimate['crossover_hz']:.2f}, phase margin "
+                  f"{figures['open_phase_margin_deg'] / estimate['phase_margin_deg']:.2f}, 1 - beta "
+                  f"{(1 - figures['beta_10khz']) / (1 - estimate['beta_dc']):.2f}, beta phase at 4 MHz "
+                  f"{figures['beta_phase_tt_deg'] / estimate['beta_phase_tt_deg']:.2f}")
+        write(f"  r_z at mid-rail {tt['ddcc_integrating']['rz_mid_ohm'] / first['rz_mid_ohm']:.2f}, gm kept "
+              f"{tt['ddcc_integrating_minus']['gm_kept_700'] / first['gm_kept']:.2f}, supply "
+              f"{tt['DDCC2']['idd_ua'] / (sizing.supply('plus') * 1e6):.2f} (Z+) and "
+              f"{tt['DDCC1']['idd_ua'] / (sizing.supply('minus') * 1e6):.2f} (Z-) against the mirror ratios")
+        write("  The tables give gds at |Vds| = 0.4 V, while the PMOS sources of the X and Z stages sit at about")
+        write("  0.24 V, where their gds is higher, so the hand r_z reads high; the tests hold the simulated r_z")
+        write("  against the same formula with the operating point's gm and gds.")
     return "\n".join(out) + "\n"
