@@ -4,7 +4,8 @@ Design review table
 The findings of the design review of the biquad plan and of its later
 reviews, with what the project did about each and the test or run that
 covers it. Runs S2 and S4, R3 and the runs of the DDCC on the schematic are
-described in the DDCC document, run P1 in the theory document and runs S5,
+described in the DDCC document, runs I1 and RI1 in the integrating DDCC
+document, run P1 in the theory document and runs S5,
 S7, S8, A and R4 in the biquad document. "Not covered yet" means no test or
 run answers the finding so far.
 
@@ -248,28 +249,49 @@ run answers the finding so far.
        its own.
      - high
      - The integrating form's locked limits are copied into the project
-       unchanged. Its configuration, cells and theory are not built yet.
-     - signoff lock. signoff/biquad_integrating.toml is not built yet
-       (pending row biquad_integrating:*).
+       unchanged, and signoff/biquad_integrating.toml includes them. It
+       judges the form's two DDCC cells (DRC, LVS, PEX, LEF, rebuilt views),
+       row 6 on ``ddcc_integrating`` and the project's own rows of those
+       cells. The block is listed with no layout and its rows stay pending
+       until its benches are built.
+     - ``signoff run signoff/biquad_integrating.toml`` in CI (run I1) and
+       signoff lock. The block's rows are not covered yet (pending rows
+       biquad_integrating:spec:*).
    * - DR-21 Leads at f0 eat the integrating form's notch
      - r_z of 20 R and 10 fF on X give 19.5 dB at ff.
      - high
-     - Not built yet. The paper form's DDCC gives r_z of 375 kΩ at 0.95 V at
-       ff (run S4), below the 800 kΩ (80 R) that the integrating form asks
-       for.
-     - Not covered yet.
+     - The integrating cells keep r_z at 1.27 MΩ or more from 0.45 to
+       0.95 V at every corner, against 920 kΩ (80 R at the high resistor
+       corner), with PMOS sources twice as long and as many cascode
+       fingers as source fingers (run I1). The X load of every bench of
+       the cells carries 50 fF of wiring beside the cell's own, and the
+       lead that X's capacitance gives α is measured (2.2° at 4 MHz in
+       DDCC2, 5.1° with VOUT's 200 fF, run I1). The phase budget itself
+       is judged on the block, which is not built yet.
+     - Rows rz_plus and rz_minus of the integrating configuration; ddcc_ac
+       there. The notch rows of the block are not built yet.
    * - DR-22 The followers lose their compensation into 10 kΩ
      - The first DDCC peaks by 13 to 16 dB near 220 MHz into 10 kΩ.
      - high
-     - Not built yet. The present cell is unstable into 10 kΩ alone (sizing
-       report), so the integrating form needs its own DDCC variant.
-     - Sizing report (10 kΩ loop). The variant is not built yet.
+     - ``ddcc_integrating`` and its Z- twin are sized for 10 kΩ: node a
+       integrates on 380 fF with a 20 kΩ zero, and the fold and mirror
+       poles were moved up. On the extracted cells the margin read back
+       from the closed follower is 60.7 to 64.5° with 50 fF on X and 51.9
+       to 52.7° for DDCC3 with 250 fF (run I1), and the closed peaking is
+       at most 1.6 dB. The opened loop gives 53 to 69° on the schematic
+       (run RI1).
+     - Rows margin_ddcc1 to margin_ddcc3 of the integrating configuration;
+       the integrating sizing report. The block's stability rows are not
+       built yet.
    * - DR-23 The DDCC was characterised for the other block
      - beta is 0.917 and alpha leads into 10 kΩ.
      - medium
-     - Not built yet. The present characterisation is with 4 pF on X, as the
-       paper's form loads DDCC1 and DDCC3.
-     - Not covered yet.
+     - The integrating cells are characterised in their own loads: the DC
+       bench with 10 kΩ and 50 fF on X, the AC bench in each of the three
+       places (DDCC3 with VOUT's 200 fF). Every β at DC is 0.989 to 0.995
+       at every corner, within 2 % of 1 (run I1).
+     - Rows beta1_p to beta3_m of the integrating configuration; ddcc_ac
+       there. The TAM comparison is not built yet.
    * - DR-24 Two blocks break the CI budget
      - 35 minutes for one biquad, twice, give 88 minutes against 60.
      - high
@@ -282,3 +304,38 @@ run answers the finding so far.
        1 ns step, which took that bench from three runs of about 8 minutes
        each to one of about 3. The second block is not built yet.
      - .ci/run time in each closing note.
+   * - DR-25 DDCC1's lag and DDCC2's lag do not count alike
+     - 5° of lag in each follower at the ss f0, cancelled by one lead of
+       10° across R2, gives f0 +5.1 % and a 20.7 dB notch.
+     - high
+     - Not built yet. The integrating cells as signed off add −9.3°
+       (DDCC1, β1 with α) and −8.4° (DDCC2) at 5.4 MHz (run I1), far over
+       the budget of about 1° and 1.5°, so each integrator needs a lead of
+       its own (knob L) or a faster cell. The per-integrator figures are
+       printed by ddcc_ac for the block's design.
+     - Stretch rows ddcc_phase_1 and ddcc_phase_2 of the integrating
+       configuration. The f0 and notch rows of the block are not built yet.
+   * - DR-26 A tracking bias breaks row 3 at ss and brings a start-up state
+     - A constant-gm reference on xhigh_po raises the current at ss by 18 to
+       38 %, about 288 to 337 µA.
+     - high
+     - No tracking bias is used. Every bias of the integrating cells starts
+       from IBIAS, and the three cells draw 231 to 238 µA at the corners on
+       the schematic (run RI1).
+     - Row idd of the integrating form, once its supply bench is built.
+   * - DR-27 Packing alone does not reach row 4
+     - The devices of the three cells with their halos cover about
+       18 800 µm², so perfect packing gives about 22 000 µm².
+     - high
+     - Not built yet. The integrating cells are drawn in the one-column
+       floorplan of the first cells (8 489 µm² for ``ddcc_integrating``,
+       10 100 µm² for its twin, run I1), with their area by region in the
+       integrating DDCC document.
+     - Row area of each block, once laid out.
+   * - DR-28 The out-of-reach records claimed more than they showed
+     - The records cited DR-19 for a lag it does not hold, and the lean
+       point reaches row 5's Monte Carlo bar at nominal.
+     - medium
+     - The lock's records for rows 1 and 5 of the paper's form are copied
+       unchanged; row 5's Monte Carlo twin stays pending.
+     - signoff lock in CI.

@@ -39,8 +39,11 @@ def test_cells_and_their_supply(found):
     assert sizing.cascode_p == sizing.source
 
 
-def test_cell_takes_its_own_sizing(found):
-    assert cell("ddcc_integrating").spice() == cell("ddcc_integrating", "plus", found["ddcc_integrating"][1]).spice()
+def test_cell_takes_its_own_variant_and_sizing(found):
+    sizing = found["ddcc_integrating"][1]
+    assert cell("ddcc_integrating").spice() == cell("ddcc_integrating", "plus", sizing).spice()
+    assert cell("ddcc_integrating_minus").spice() == cell("ddcc_integrating_minus", "minus", sizing).spice()
+    assert len(cell("ddcc_integrating_minus").devices()) > len(cell("ddcc_integrating_minus", "plus").devices())
 
 
 def test_supply_over_the_budget_fails():

@@ -573,11 +573,12 @@ def _chunks(total: int, size: int) -> list[int]:
     return [total // rows + (1 if k < total % rows else 0) for k in range(rows)]
 
 
-def cell(name: str, variant: str = "plus", sizing: Sizing | None = None):
+def cell(name: str, variant: str | None = None, sizing: Sizing | None = None):
     """The DDCC as a Block: the schematic, layout and LEF all come from it.
 
-    Without a sizing, a cell of either biquad takes its own from cells() or
-    integrating_cells(), and any other name the default size().
+    A cell of either biquad takes its own variant and sizing from cells() or
+    integrating_cells() where they are not given; any other name is a plus cell
+    of the default size().
     """
     from ..prims.mirror import Mirror
     from ..prims.mos import MosRow
@@ -585,11 +586,13 @@ def cell(name: str, variant: str = "plus", sizing: Sizing | None = None):
     from ..prims.stack import CommonGate, Stack, StackRow
     from .assemble import Block, Region
 
+    if variant is None or sizing is None:
+        known = {**cells(), **integrating_cells()}
+        own_variant, own_sizing = known.get(name, ("plus", None))
+        variant = own_variant if variant is None else variant
+        sizing = (own_sizing or size()) if sizing is None else sizing
     if variant not in VARIANTS:
         raise QuantityError("variant", f"'{variant}' is not one of {', '.join(VARIANTS)}")
-    if sizing is None:
-        known = {**cells(), **integrating_cells()}
-        sizing = known[name][1] if name in known else size()
     s = sizing
     for argument in ("ref", "tail_feed", "source", "vnc_feed", "sink", "cascode_p", "tail_ref", "tail", "fold_feed",
                      "fold_ref", "fold", "load", "pair", "fold_cascode", "cap", "z_source", "z_sink"):
