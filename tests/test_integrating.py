@@ -16,6 +16,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "integrating"))
 import decks  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "tests"))
+import test_ddcc  # noqa: E402
+
 
 @pytest.fixture(scope="module")
 def found():
@@ -150,11 +153,20 @@ def test_integrating_figures_against_a_second_estimate(found, tt_runs):
         assert 0.68 < figures["beta_phase_tt_deg"] / estimate["beta_phase_tt_deg"] < 1.42, place
         # the margin read back from the closed follower is a second reading of the opened loop's
         assert abs(figures["phase_margin_closed_deg"] - figures["open_phase_margin_deg"]) < 7, place
-    # the heavier load at VOUT costs margin, and alpha leads by about the X capacitance's share
+        # alpha leads by the current of X's capacitance, which Z copies and the resistor does not take
+        alpha = ddcc_report._alpha("tt", place, figures)
+        assert 0.68 < alpha / estimate["alpha_phase_tt_deg"] < 1.42, place
+    # the heavier load at VOUT costs margin and leads alpha by more
     assert runs["DDCC3"]["open_phase_margin_deg"] < runs["DDCC2"]["open_phase_margin_deg"]
     own = ddcc_report.x_capacitance(sizing, tables)
     lead = math.degrees(math.atan(2 * math.pi * 4e6 * R_INTEGRATING * (X_WIRING + X_VOUT + own)))
     assert 0.68 < runs["DDCC3"]["alpha_phase_tt_deg"] / lead < 1.42
+    # X offset: the follower's operating point against the row-6 bench, a second simulation
+    loaded = spice.run((ROOT / "benches" / "integrating" / "ddcc_dc.sp").read_text(),
+                       [str(folder / "ddcc_integrating.spice"), str(folder / "ddcc_integrating_minus.spice")], "tt",
+                       workdir=str(folder))
+    assert runs["DDCC2"]["x_offset_mv"] == pytest.approx(loaded["x_offset_mv"], abs=0.2)
+    assert runs["DDCC1"]["x_offset_mv"] == pytest.approx(loaded["x_offset_minus_mv"], abs=0.2)
 
     # supply against the mirror ratios, and gm kept against the hand pair
     assert runs["DDCC2"]["idd_ua"] == pytest.approx(sizing.supply("plus") * 1e6, rel=0.15)
@@ -171,25 +183,6 @@ def test_integrating_figures_against_a_second_estimate(found, tt_runs):
     assert 0.68 < runs["ddcc_integrating"]["rz_mid_ohm"] / hand_rz < 1.42
 
 
-RZ_POINT_DECK = """* gm and gds of one finger of each device of the Z+ output branch, every Y at mid-rail
-Vdd vdd 0 {vdd}
-Vcm cm 0 0.7
-Ib ibias 0 1.5u
-Xdut vdd 0 ibias cm cm cm x z {cell}
-Rl x cm 10k
-Cl x cm 50f
-Vz z cm 0
-.option gminsteps=0 itl1=500 noopiter srcsteps=200
-.control
-op
-let gm_nz = @m.xdut.xnz_0.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gds_nz = @m.xdut.xnz_0.msky130_fd_pr__nfet_01v8_lvt[gds]
-let gm_nzc = @m.xdut.xnzc_0.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gds_nzc = @m.xdut.xnzc_0.msky130_fd_pr__nfet_01v8_lvt[gds]
-let gds_pz = @m.xdut.xpz_0.msky130_fd_pr__pfet_01v8_lvt[gds]
-let gm_pzc = @m.xdut.xpzc_0.msky130_fd_pr__pfet_01v8_lvt[gm]
-let gds_pzc = @m.xdut.xpzc_0.msky130_fd_pr__pfet_01v8_lvt[gds]
-print gm_nz gds_nz gm_nzc gds_nzc gds_pz gm_pzc gds_pzc
-.endc
-.end
-"""
+# the first cell's operating-point deck with the integrating cell and its load on X
+RZ_POINT_DECK = test_ddcc.RZ_POINT_DECK.replace("x z ddcc\n", "x z {cell}\n").replace(
+    "Cl x cm 4p", "Rl x cm 10k\nCl x cm 50f")
