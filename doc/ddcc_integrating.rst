@@ -208,7 +208,7 @@ The sizing report (run RI1) holds each kind of figure against a hand
 estimate at tt: the opened loop's crossover reads 0.85 to 0.89 of the hand
 loop, its margin 0.80 to 0.83, 1 − β at DC 1.00 of the hand loop gain, β's
 lag at 4 MHz 1.08 to 1.10, α's lead 0.73 to 1.24 of the current that the
-load's and the cell's own X capacitance take (45 fF by hand), gm kept 0.95
+load's and the cell's own X capacitance take (45 fF in the hand estimate), gm kept 0.95
 of the hand pair and the supply 0.95 of the mirror ratios. The tables' r_z reads
 about twice the simulated one, because the tables take gds at 0.4 V and the
 PMOS sources sit at about 0.24 V; tests/test_integrating.py holds the
