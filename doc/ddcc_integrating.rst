@@ -14,8 +14,8 @@ Runs quoted here:
 
 * run I1: ``signoff run signoff/biquad_integrating.toml`` on the extracted
   cells as committed, at tt, ss and ff (ss with low and ff with high
-  resistors and capacitors) and 40 Monte Carlo samples at tt, 2026-12-25.
-  CI makes the same run.
+  resistors and capacitors) and 40 Monte Carlo samples at tt, 2026-12-25,
+  in .ci/run on a clean clone pinned to two cores. CI makes the same run.
 * run RI1: the integrating sizing report (``make sizing``, written to
   doc/ddcc_integrating_sizing.txt), schematic level.
 * runs X1: the sizing study on the schematic, one knob at a time, with the
@@ -201,7 +201,7 @@ to 53 fF with the loop closed, and into Z 45 to 54 fF at 10 MHz (run I1).
 
 ddcc_alpha gives α over ±15 µA: 1.000 for the Z+ cell and 0.993 to 0.994
 for the Z− cell, whose chords run from 0.982 to 1.000 (run I1). ddcc_char
-gives β at 0.7 V of 0.989 to 0.995 for every Y at every corner, and its
+gives β at 0.7 V of 0.989 to 0.992 for every Y at every corner, and its
 extremes while X moves from 0.45 to 0.80 V.
 
 The sizing report (run RI1) holds each kind of figure against a hand

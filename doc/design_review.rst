@@ -288,7 +288,7 @@ run answers the finding so far.
      - medium
      - The integrating cells are characterised in their own loads: the DC
        bench with 10 kΩ and 50 fF on X, the AC bench in each of the three
-       places (DDCC3 with VOUT's 200 fF). Every β at DC is 0.989 to 0.995
+       places (DDCC3 with VOUT's 200 fF). Every β at DC is 0.989 to 0.992
        at every corner, within 2 % of 1 (run I1).
      - Rows beta1_p to beta3_m of the integrating configuration; ddcc_ac
        there. The TAM comparison is not built yet.
@@ -302,7 +302,11 @@ run answers the finding so far.
        each is ngspice expanding the kit's subcircuits for about 1 400
        device instances. The swing transient now runs at ss only with a
        1 ns step, which took that bench from three runs of about 8 minutes
-       each to one of about 3. The second block is not built yet.
+       each to one of about 3. With the integrating form's cells in CI as
+       well, .ci/run on a clean clone pinned to two cores took 2 537 s: the
+       paper form's spec check 1 661 s and its faults 132 s, the
+       integrating configuration's spec check 363 s and its faults 128 s
+       (run I1). The integrating block's own benches are not built yet.
      - .ci/run time in each closing note.
    * - DR-25 DDCC1's lag and DDCC2's lag do not count alike
      - 5° of lag in each follower at the ss f0, cancelled by one lead of
