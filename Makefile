@@ -3,7 +3,7 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG = signoff/biquad.toml
 CORNERS = tt ss ff
 
-.PHONY: views netlists drc lvs pex signoff test sizing alpha characterise proof attempts gmid clean
+.PHONY: views netlists drc lvs pex signoff test sizing alpha characterise proof attempts attempts-integrating gmid clean
 
 views:
 	$(PYTHON) -m levbiquadlib views -o build
@@ -37,16 +37,28 @@ alpha: views
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) ddcc_alpha --corner $$corner || exit 1; done
 
 # alpha, beta, r_z and the lag at f0 from the last sign-off run's benches
-# the ideal network in ngspice against the sympy model, and the G1 and beta13 sensitivities
+# the ideal network of each form in ngspice against the sympy model, and its sensitivities
 proof:
 	$(PYTHON) -m levbiquadlib proof
+	$(PYTHON) -m levbiquadlib proof --form integrating
 
 # the recorded attempts on the biquad's rows, schematic level, at the three corners
 attempts:
 	$(PYTHON) benches/attempts.py -j 6
 
+# the same for the integrating biquad, and its knob L grid of lead capacitors (fF)
+attempts-integrating:
+	$(PYTHON) benches/integrating/attempts.py -j 6
+	$(PYTHON) benches/integrating/attempts.py --grid 0,400,600,700,800 0,250,300,350,400 -j 6
+
+# the integrating form's model against its vm bench at tt, with alpha, beta and r_z of the
+# cells' schematic, as the vm bench runs the block on the schematic
 characterise:
 	$(PYTHON) -m levbiquadlib characterise build/signoff/biquad/spec
+	signoff sim signoff/biquad_integrating.toml ddcc_ac --schematic --corner tt >/dev/null
+	signoff sim signoff/biquad_integrating.toml ddcc_char --schematic --corner tt >/dev/null
+	$(PYTHON) -m levbiquadlib characterise --form integrating build/signoff/biquad_integrating/spec \
+		build/signoff/biquad_integrating.sim.ddcc_ac/spec build/signoff/biquad_integrating.sim.ddcc_char/spec
 
 gmid:
 	$(PYTHON) -m levbiquadlib.gmid

@@ -5,8 +5,9 @@ The findings of the design review of the biquad plan and of its later
 reviews, with what the project did about each and the test or run that
 covers it. Runs S2 and S4, R3 and the runs of the DDCC on the schematic are
 described in the DDCC document, runs I1 and RI1 in the integrating DDCC
-document, run P1 in the theory document and runs S5,
-S7, S8, A and R4 in the biquad document. "Not covered yet" means no test or
+document, runs P1 and P2 in the theory document, runs S5, S7, S8, A and R4
+in the biquad document and runs J1, B, G, T1 and X2 in the integrating
+biquad document. "Not covered yet" means no test or
 run answers the finding so far.
 
 .. list-table::
@@ -252,11 +253,18 @@ run answers the finding so far.
        unchanged, and signoff/biquad_integrating.toml includes them. It
        judges the form's two DDCC cells (DRC, LVS, PEX, LEF, rebuilt views),
        row 6 on ``ddcc_integrating`` and the project's own rows of those
-       cells. The block is listed with no layout and its rows stay pending
-       until its benches are built.
-     - ``signoff run signoff/biquad_integrating.toml`` in CI (run I1) and
-       signoff lock. The block's rows are not covered yet (pending rows
-       biquad_integrating:spec:*).
+       cells. The block ``biquad_integrating`` is listed with no layout, so
+       its rows are judged on the schematic: the vm, supply and start-up
+       benches of the form (benches/integrating/block.py) and its own
+       theory (the theory document, run P2), where β of DDCC2 up 1 % moves
+       Q by +0.4988 % and G1 up 1 % moves f0 by +0.4988 %. On the schematic
+       rows 1, 2, 3 and stability hold at the corners, row 5 at tt and over
+       Monte Carlo, and rows 1 and 2 fail over Monte Carlo (run J1 of the
+       integrating biquad document).
+     - ``signoff run signoff/biquad_integrating.toml`` in CI (run J1),
+       signoff lock, tests/test_theory_integrating.py and
+       tests/test_proof_integrating.py. The block's rows stay pending until
+       it is laid out, and the unmet ones with their figures.
    * - DR-21 Leads at f0 eat the integrating form's notch
      - r_z of 20 R and 10 fF on X give 19.5 dB at ff.
      - high
@@ -266,10 +274,13 @@ run answers the finding so far.
        fingers as source fingers (run I1). The X load of every bench of
        the cells carries 50 fF of wiring beside the cell's own, and the
        lead that X's capacitance gives α is measured (2.2° at 4 MHz in
-       DDCC2, 5.1° with VOUT's 200 fF, run I1). The phase budget itself
-       is judged on the block, which is not built yet.
+       DDCC2, 5.1° with VOUT's 200 fF, run I1). The phase budget is not
+       met: the followers lag 6 to 9° at f0 and the lag spreads over the
+       corners, so the notch on the schematic is 25.9, 18.4 and 19.2 dB at
+       tt, ss and ff after knob L (run J1).
      - Rows rz_plus and rz_minus of the integrating configuration; ddcc_ac
-       there. The notch rows of the block are not built yet.
+       there; the notch rows of the block (open at ss and ff, attempts B1
+       to B4 of the integrating biquad document).
    * - DR-22 The followers lose their compensation into 10 kΩ
      - The first DDCC peaks by 13 to 16 dB near 220 MHz into 10 kΩ.
      - high
@@ -280,18 +291,27 @@ run answers the finding so far.
        to 52.7° for DDCC3 with 250 fF (run I1), and the closed peaking is
        at most 1.6 dB. The opened loop gives 53 to 69° on the schematic
        (run RI1).
-     - Rows margin_ddcc1 to margin_ddcc3 of the integrating configuration;
-       the integrating sizing report. The block's stability rows are not
-       built yet.
+       With the block's lead capacitors on X (750 fF for DDCC1, 375 fF for
+       DDCC2) the margins are 38.0 to 41.3° and 47.2 to 48.5° (run J1), so
+       margin_ddcc1 is open. The block rings down by 53.7 dB or more at the
+       corners and over Monte Carlo with 200 fF on VOUT (run J1).
+     - Rows margin_ddcc1 to margin_ddcc3 of the integrating configuration
+       (margin_ddcc1 open); the integrating sizing report; rows stability
+       and stability_mc of the block, on the schematic.
    * - DR-23 The DDCC was characterised for the other block
      - beta is 0.917 and alpha leads into 10 kΩ.
      - medium
      - The integrating cells are characterised in their own loads: the DC
        bench with 10 kΩ and 50 fF on X, the AC bench in each of the three
        places (DDCC3 with VOUT's 200 fF). Every β at DC is 0.989 to 0.992
-       at every corner, within 2 % of 1 (run I1).
+       at every corner, within 2 % of 1 (run I1). The model of the theory
+       document with those α, β and r_z gives f0 3.860 MHz, Q 0.960 and a
+       25.1 dB notch against the vm bench's 3.873 MHz, 0.968 and 25.9 dB at
+       tt (run T1). The TAM bandpass at IOUT is 96.5 µS at tt, against
+       95.9 µS from 1/R3 and the bandpass at VOUT (−0.36 dB, run J1).
      - Rows beta1_p to beta3_m of the integrating configuration; ddcc_ac
-       there. The TAM comparison is not built yet.
+       there; ``make characterise`` in CI. The TAM output is printed by
+       the vm bench and not compared with the ideal network yet.
    * - DR-24 Two blocks break the CI budget
      - 35 minutes for one biquad, twice, give 88 minutes against 60.
      - high
@@ -306,27 +326,36 @@ run answers the finding so far.
        well, .ci/run on a clean clone pinned to two cores took 2 537 s: the
        paper form's spec check 1 661 s and its faults 132 s, the
        integrating configuration's spec check 363 s and its faults 128 s
-       (run I1). The integrating block's own benches are not built yet.
+       (run I1). With the integrating block's benches (one vm deck a sample
+       with op, AC and step, 17 to 20 s each on the schematic) its whole
+       configuration took 970 s pinned to two cores, the spec check 832 s
+       of it (run J1), inside its 20 minutes. The paper form's 1 661 s is
+       still over.
      - .ci/run time in each closing note.
    * - DR-25 DDCC1's lag and DDCC2's lag do not count alike
      - 5° of lag in each follower at the ss f0, cancelled by one lead of
        10° across R2, gives f0 +5.1 % and a 20.7 dB notch.
      - high
-     - Not built yet. The integrating cells as signed off add −9.3°
-       (DDCC1, β1 with α) and −8.4° (DDCC2) at 5.4 MHz (run I1), far over
-       the budget of about 1° and 1.5°, so each integrator needs a lead of
-       its own (knob L) or a faster cell. The per-integrator figures are
-       printed by ddcc_ac for the block's design.
-     - Stretch rows ddcc_phase_1 and ddcc_phase_2 of the integrating
-       configuration. The f0 and notch rows of the block are not built yet.
+     - Each integrator has a lead of its own (knob L): 700 fF across R1
+       and 325 fF across R2, set on the schematic. With them DDCC1 nets
+       +2.5° and DDCC2 −1.9° at 4.0 MHz (run J1), and f0 is within −3.9 to
+       −1.4 % and Q 0.917 to 1.085 at the corners. The lag at f0 spreads
+       over the corners, so no single lead holds the notch at ss and ff
+       (18.4 and 19.2 dB), and attempts B1 to B4 with the leads and node a
+       changed left it open (integrating biquad document).
+     - Rows f0_error, q and notch of the integrating form on the
+       schematic (run J1); stretch rows ddcc_phase_1 and ddcc_phase_2.
    * - DR-26 A tracking bias breaks row 3 at ss and brings a start-up state
      - A constant-gm reference on xhigh_po raises the current at ss by 18 to
        38 %, about 288 to 337 µA.
      - high
      - No tracking bias is used. Every bias of the integrating cells starts
        from IBIAS, and the three cells draw 231 to 238 µA at the corners on
-       the schematic (run RI1).
-     - Row idd of the integrating form, once its supply bench is built.
+       the schematic (run RI1), and the block 231.2 to 237.5 µA at the
+       corners and at most 241.8 µA over Monte Carlo (run J1). The block
+       starts from a 10 µs supply ramp within 0.001 mV of its operating
+       point at every corner (run J1).
+     - Rows idd, idd_mc and startup of the integrating form.
    * - DR-27 Packing alone does not reach row 4
      - The devices of the three cells with their halos cover about
        18 800 µm², so perfect packing gives about 22 000 µm².

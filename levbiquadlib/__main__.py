@@ -53,7 +53,9 @@ def main(argv=None) -> int:
     report.add_argument("--form", choices=("paper", "integrating"), default="paper",
                         help="the cells of the paper's form (default) or of the integrating form")
     commands.add_parser("characterise", help="tracking errors of the DDCC from signoff's bench runs")
-    check = commands.add_parser("proof", help="the ideal network in ngspice against the sympy model")
+    check = commands.add_parser("proof", help="the ideal network of one form in ngspice against the sympy model")
+    check.add_argument("--form", choices=("paper", "integrating"), default="paper",
+                       help="the paper's form (default) or the integrating form")
     check.add_argument("--deck", type=Path, help="write the ideal network's deck here and run nothing")
     args = parser.parse_args(argv)
     try:
@@ -71,12 +73,16 @@ def main(argv=None) -> int:
         elif args.command == "proof":
             from .proof import ProofError, deck, report as proof_report
             if args.deck:
+                # the deck replaces its target, so a device or folder there is refused
+                if args.deck.exists() and not args.deck.is_file():
+                    print(f"proof: {args.deck} is not a regular file", file=sys.stderr)
+                    return 2
                 temporary = args.deck.with_suffix(".tmp")
-                temporary.write_text(deck())
+                temporary.write_text(deck(form=args.form))
                 os.replace(temporary, args.deck)
             else:
                 try:
-                    print(proof_report())
+                    print(proof_report(args.form))
                 except ProofError as error:
                     print(f"proof: {error}", file=sys.stderr)
                     return 1

@@ -8,6 +8,7 @@ ddcc. The notch is set by their summed lag at f0, about -20 log10(Q sum) dB.
 from __future__ import annotations
 
 import argparse
+import cmath
 import math
 import re
 import sys
@@ -158,12 +159,74 @@ def table(trackings: list[Tracking]) -> str:
     return "\n".join(lines) + "\n"
 
 
+def _complex(figures: dict[str, float], name: str, corner: str) -> complex:
+    magnitude = 10 ** (_need(figures, f"ddcc_ac.{name}_db", corner) / 20)
+    return magnitude * cmath.exp(1j * math.radians(_need(figures, f"ddcc_ac.{name}_deg", corner)))
+
+
+def integrating_values(figures: dict[str, float], corner: str = "tt") -> dict:
+    """The nonideal integrating model's figures from one corner's runs of its benches.
+
+    alpha and beta are each place's transfers at 4.0 MHz, the Z conductances are r_z at 0.7 V
+    (Z- at N1, Z+ at N2), N1 carries the three Y1 inputs and DDCC1's Z, N2 DDCC1's Y3 and
+    DDCC2's Z, and R and C are the vm bench's replicas. alpha already carries the lead of each
+    place's X capacitance and lead capacitor, so neither is given again.
+    """
+    values = {}
+    for place in ("1", "2", "3"):
+        values[f"a{place}"] = _complex(figures, f"alpha_{place}", corner)
+        for port in ("1", "2", "3"):
+            values[f"b{place}{port}"] = _complex(figures, f"beta{port}_{place}", corner)
+    values["gz1"] = 1 / (_need(figures, "ddcc_char.rz_m_mid_kohm", corner) * 1e3)
+    values["gz2"] = 1 / (_need(figures, "ddcc_char.rz_p_mid_kohm", corner) * 1e3)
+    femto = lambda name: _need(figures, f"ddcc_ac.{name}", corner) * 1e-15
+    values["cN1"] = femto("cy1_1_ff") + femto("cy1_2_ff") + femto("cy1_3_ff") + femto("cz_1_ff")
+    values["cN2"] = femto("cy3_1_ff") + femto("cz_2_ff")
+    values.update({"cX1": 0.0, "cX2": 0.0, "cVOUT": 0.0})
+    resistance, capacitance = _need(figures, "vm.r_sim", corner), _need(figures, "vm.c_sim", corner)
+    values.update({"R1": resistance, "R2": resistance, "R3": resistance, "C1": capacitance, "C2": capacitance})
+    return values
+
+
+def integrating_comparison(figures: dict[str, float], corner: str = "tt") -> list[tuple[str, float, float]]:
+    """f0, Q and the notch of the nonideal model at the measured figures against the vm bench."""
+    from .theory import integrating_f0_q
+
+    try:
+        predicted = integrating_f0_q(integrating_values(figures, corner))
+    except ValueError as error:
+        raise CharacterisationError(f"{corner}: {error}") from None
+    return [("f0 MHz", predicted.f0 / 1e6, _need(figures, "vm.f0", corner) / 1e6),
+            ("Q", predicted.q, _need(figures, "vm.q", corner)),
+            ("notch dB", predicted.notch_db, _need(figures, "vm.notch_db", corner))]
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m levbiquadlib characterise",
                                      description="tracking errors of the DDCC from a spec folder of signoff runs")
-    parser.add_argument("folder", type=Path, help="build/signoff/CONFIG/spec, with ddcc_ac, ddcc_char and ddcc_alpha runs")
+    parser.add_argument("folder", type=Path, nargs="+",
+                        help="build/signoff/CONFIG/spec, with ddcc_ac, ddcc_char and ddcc_alpha runs; for the integrating "
+                             "form one or more folders that hold ddcc_ac, ddcc_char and vm runs between them, a later folder's "
+                             "figure taking the place of an earlier one")
+    parser.add_argument("--form", choices=("paper", "integrating"), default="paper",
+                        help="the paper's form (default), or the integrating form's model against its vm bench at tt")
     args = parser.parse_args(argv)
     try:
+        if args.form == "integrating":
+            runs: dict[str, dict[str, float]] = {}
+            for folder in args.folder:
+                for corner, figures in read_runs(folder).items():
+                    runs.setdefault(corner, {}).update(figures)
+            if "tt" not in runs:
+                raise CharacterisationError(f"{', '.join(map(str, args.folder))}: no run at tt")
+            rows = integrating_comparison(runs["tt"])
+            print(f"{'figure':10s} {'model':>10s} {'vm bench':>10s}")
+            for name, model, bench in rows:
+                print(f"{name:10s} {model:10.4g} {bench:10.4g}")
+            return 0
+        if len(args.folder) > 1:
+            raise CharacterisationError("the paper's form reads one folder")
+        args.folder = args.folder[0]
         runs = read_runs(args.folder)
         trackings = [tracking(runs[corner], corner) for corner in CORNERS if corner in runs]
         if not trackings:

@@ -11,37 +11,78 @@ import numpy as np
 import sympy as sp
 
 from . import spice, theory
-from .theory import CASES, CURRENT_INPUTS, DDCCS, GROUND, OUTPUTS, VOLTAGE_INPUTS, C, R
+from .theory import CASES, GROUND, R
 
 DB_TOLERANCE = 0.01
 DEG_TOLERANCE = 0.1
 POINTS_PER_DECADE = 50
 F0, _ = theory.f0_and_q()
-# element values and the ideal DDCC's gains, as the deck's parameters
-VALUES = {"R1": R, "R2": R, "R3": R, "R4": R, "C1": C, "C2": C}
-GAINS = {f"a{d.name}": 1.0 for d in DDCCS} | {f"b{d.name}{port}": 1.0 for d in DDCCS for port in (1, 2, 3)}
+# the paper's element values and the ideal DDCC's gains, as the deck's parameters
+VALUES = dict(theory.PAPER.values)
+GAINS = {name: 1.0 for name in theory.PAPER.gains()}
+
+
+@dataclass(frozen=True)
+class Bench:
+    """What the proof runs for one form: the deck's title and command, and the sensitivity case."""
+
+    title: str
+    command: str
+    sensitivity_case: str
+    steps: dict
+    read_at: str
+
+
+# Sensitivities: f0 and Q read from one bandpass, f0 as the geometric mean of the -3 dB points,
+# on a fine grid around f0. The paper's form reads VOUT3 of the one-input case (eq. 5).
+SENSITIVITY_CASE = "simo_bandpass"
+STEPS = {"G1": {"R1": R / 1.01}, "b13": {"b13": 1.01}}
+BENCHES = {
+    "paper": Bench("the paper's biquad, every case of the mode table",
+                   "python -m levbiquadlib proof --deck benches/ideal.sp", SENSITIVITY_CASE, STEPS,
+                   "the bandpass at VOUT3 (one-input case)"),
+    "integrating": Bench("the integrating biquad, every case of its routing table",
+                         "python -m levbiquadlib proof --form integrating --deck benches/ideal_integrating.sp",
+                         "n1_bandpass", {"G1": {"R1": R / 1.01}, "b21": {"b21": 1.01}},
+                         "the bandpass at N1 (VA and VE driven)"),
+}
 
 
 class ProofError(Exception):
     """A run or a comparison that cannot give its figure."""
 
 
+def _bench(form: str) -> Bench:
+    if form not in BENCHES:
+        raise ProofError(f"no form '{form}'; the forms are {', '.join(BENCHES)}")
+    return BENCHES[form]
+
+
+def _values(form: str) -> tuple[dict[str, float], dict[str, float]]:
+    _bench(form)
+    net = theory.network(form)
+    return dict(net.values), {name: 1.0 for name in net.gains()}
+
+
 def _node(name: str, copy: str) -> str:
     return "0" if name == GROUND else f"{name.lower()}_{copy}"
 
 
-def network(copy: str, drive: dict[str, float], values: dict[str, float] | None = None) -> list[str]:
+def network(copy: str, drive: dict[str, float], values: dict[str, float] | None = None,
+            form: str = "paper") -> list[str]:
     """One copy of the ideal network, its nodes suffixed by copy, driven as drive says."""
-    values = {**VALUES, **GAINS, **(values or {})}
-    unknown = sorted(set(values) - set(VALUES) - set(GAINS))
+    elements, gains = _values(form)
+    net = theory.network(form)
+    values = {**elements, **gains, **(values or {})}
+    unknown = sorted(set(values) - set(elements) - set(gains))
     if unknown:
         raise ProofError(f"no element or gain named {', '.join(unknown)}")
-    bad = sorted(name for name in drive if name not in VOLTAGE_INPUTS + tuple(CURRENT_INPUTS))
+    bad = sorted(name for name in drive if name not in net.voltage_inputs + tuple(net.current_inputs))
     if bad:
         raise ProofError(f"no input named {', '.join(bad)}")
     n = lambda name: _node(name, copy)
     lines = [f"* copy {copy}"]
-    for d in DDCCS:
+    for d in net.ddccs:
         b = [values[f"b{d.name}{port}"] for port in (1, 2, 3)]
         lines.append(f"Bx{d.name}_{copy} {n(d.x)}s 0 V = {b[0]:.12g}*V({n(d.y1)}) - {b[1]:.12g}*V({n(d.y2)})"
                      f" + {b[2]:.12g}*V({n(d.y3)})")
@@ -49,31 +90,35 @@ def network(copy: str, drive: dict[str, float], values: dict[str, float] | None 
         # a CCCS takes its current from its first node and gives it to its second
         ends = (0, n(d.z)) if d.sign > 0 else (n(d.z), 0)
         lines.append(f"Fz{d.name}_{copy} {ends[0]} {ends[1]} Vx{d.name}_{copy} {values[f'a{d.name}']:.12g}")
-    for element in theory.RESISTORS + theory.CAPACITORS:
+    for element in net.resistors + net.capacitors:
         lines.append(f"{element.name}_{copy} {n(element.a)} {n(element.b)} {values[element.name]:.12g}")
     lines.append(f"Vout_{copy} {n('IOUT')} 0 0")
-    for name in VOLTAGE_INPUTS:
+    for name in net.voltage_inputs:
         lines.append(f"V{name.lower()}_{copy} {n(name)} 0 dc 0 ac {drive.get(name, 0):g}")
-    for name, node in CURRENT_INPUTS.items():
+    for name, node in net.current_inputs.items():
         lines.append(f"I{name.lower()}_{copy} 0 {n(node)} dc 0 ac {drive.get(name, 0):g}")
     return lines
 
 
-def _probe(output: str, copy: str) -> str:
-    return f"i(vout_{copy})" if output == "IOUT" else f"v({_node(OUTPUTS[output], copy)})"
+def _probe(output: str, copy: str, form: str = "paper") -> str:
+    outputs = theory.network(form).outputs
+    return f"i(vout_{copy})" if output == "IOUT" else f"v({_node(outputs[output], copy)})"
 
 
-def deck(folder: str = ".", points: int = POINTS_PER_DECADE) -> str:
-    """Every case of the mode table, one copy of the network each, in one AC run."""
-    lines = ["* ideal network of the paper's biquad, every case of the mode table",
-             "* generated by python -m levbiquadlib proof --deck benches/ideal.sp from levbiquadlib/theory.py;"
-             " do not edit"]
-    for index, entry in enumerate(CASES):
-        lines += network(str(index), entry.drive)
+def deck(folder: str = ".", points: int = POINTS_PER_DECADE, form: str = "paper") -> str:
+    """Every case of the form's mode table, one copy of the network each, in one AC run."""
+    bench = _bench(form)
+    cases = theory.network(form).cases
+    f0, _ = theory.f0_and_q(form=form)
+    lines = [f"* ideal network of {bench.title}",
+             f"* generated by {bench.command} from levbiquadlib/theory.py; do not edit"]
+    for index, entry in enumerate(cases):
+        lines += network(str(index), entry.drive, form=form)
     # the grid sits half a step off f0, so that no point lands on the notch's zero
     offset = 10 ** (0.5 / points)
-    lines += [".control", f"ac dec {points} {F0 / 100 * offset:.12g} {F0 * 100 * offset:.12g}"]
-    lines += [f"wrdata {folder}/{entry.name}.txt {_probe(entry.output, str(index))}" for index, entry in enumerate(CASES)]
+    lines += [".control", f"ac dec {points} {f0 / 100 * offset:.12g} {f0 * 100 * offset:.12g}"]
+    lines += [f"wrdata {folder}/{entry.name}.txt {_probe(entry.output, str(index), form)}"
+              for index, entry in enumerate(cases)]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -125,10 +170,11 @@ class Deviation:
         return self.db <= DB_TOLERANCE and self.deg <= DEG_TOLERANCE
 
 
-def model(name: str, frequencies: np.ndarray, values: dict[str, float] | None = None) -> np.ndarray:
+def model(name: str, frequencies: np.ndarray, values: dict[str, float] | None = None,
+          form: str = "paper") -> np.ndarray:
     """The sympy response of one case at the given frequencies and element values."""
-    values = {**VALUES, **(values or {})}
-    expression = theory.response(name)
+    values = {**_values(form)[0], **(values or {})}
+    expression = theory.response(name, form=form)
     numbers = {theory.symbol(key): value for key, value in values.items()}
     function = sp.lambdify(theory.s, expression.subs(numbers), "numpy")
     result = function(2j * np.pi * frequencies)
@@ -148,50 +194,35 @@ def deviation(name: str, frequencies: np.ndarray, simulated: np.ndarray, expecte
                      float(frequencies[worst_deg]))
 
 
-def compare_cases(folder: Path) -> list[Deviation]:
+def compare_cases(folder: Path, form: str = "paper") -> list[Deviation]:
     """Run the ideal deck and hold every case against its sympy function."""
-    run(deck(str(folder)), folder)
+    run(deck(str(folder), form=form), folder)
     deviations = []
-    for entry in CASES:
+    for entry in theory.network(form).cases:
         frequencies, simulated = read_wrdata(folder / f"{entry.name}.txt")
-        deviations.append(deviation(entry.name, frequencies, simulated, model(entry.name, frequencies)))
+        deviations.append(deviation(entry.name, frequencies, simulated, model(entry.name, frequencies, form=form)))
     return deviations
-
-
-# Sensitivities: f0 and Q read from the bandpass at VOUT3 of the one-input case (eq. 5), f0 as the
-# geometric mean of the -3 dB points, on a fine grid around f0.
-SENSITIVITY_CASE = "simo_bandpass"
-STEPS = {"G1": {"R1": R / 1.01}, "b13": {"b13": 1.01}}
 
 
 def bandpass_figures(frequencies: np.ndarray, response: np.ndarray) -> tuple[float, float]:
     """f0 = sqrt(f_lo f_hi) and Q = f0 / (f_hi - f_lo) from the -3 dB points about the peak."""
-    magnitude = 20 * np.log10(np.abs(response))
-    peak = int(np.argmax(magnitude))
-    level = magnitude[peak] - 10 * math.log10(2)
-    if peak == 0 or peak == len(magnitude) - 1 or magnitude[0] > level or magnitude[-1] > level:
-        raise ProofError("the sweep does not hold both -3 dB points of the bandpass")
-    below = np.nonzero(magnitude[:peak] < level)[0][-1]
-    above = peak + np.nonzero(magnitude[peak:] < level)[0][0]
-
-    def crossing(i, j):
-        # log-frequency interpolation between the two points that straddle the level
-        t = (level - magnitude[i]) / (magnitude[j] - magnitude[i])
-        return math.exp(math.log(frequencies[i]) + t * (math.log(frequencies[j]) - math.log(frequencies[i])))
-
-    f_lo, f_hi = crossing(below, below + 1), crossing(above - 1, above)
-    f0 = math.sqrt(f_lo * f_hi)
-    return f0, f0 / (f_hi - f_lo)
+    try:
+        return theory.bandpass_figures(frequencies, response)
+    except ValueError as error:
+        raise ProofError(str(error)) from None
 
 
-def sensitivity_deck(folder: str = ".", points: int = 20000) -> str:
-    entry = theory.case(SENSITIVITY_CASE)
-    lines = ["* ideal network: the bandpass at nominal values, with G1 up 1 % and with beta13 up 1 %"]
-    copies = {"nominal": {}, **STEPS}
+def sensitivity_deck(folder: str = ".", points: int = 20000, form: str = "paper") -> str:
+    bench = _bench(form)
+    entry = theory.case(bench.sensitivity_case, form)
+    f0, _ = theory.f0_and_q(form=form)
+    moved = " and with ".join(f"{name} up 1 %" for name in bench.steps)
+    lines = [f"* ideal network: the bandpass at nominal values, with {moved}"]
+    copies = {"nominal": {}, **bench.steps}
     for copy, values in copies.items():
-        lines += network(copy.lower(), entry.drive, values)
-    lines += [".control", f"ac dec {points} {F0 / 3:.12g} {F0 * 3:.12g}"]
-    lines += [f"wrdata {folder}/{copy.lower()}.txt {_probe(entry.output, copy.lower())}" for copy in copies]
+        lines += network(copy.lower(), entry.drive, values, form)
+    lines += [".control", f"ac dec {points} {f0 / 3:.12g} {f0 * 3:.12g}"]
+    lines += [f"wrdata {folder}/{copy.lower()}.txt {_probe(entry.output, copy.lower(), form)}" for copy in copies]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -206,35 +237,38 @@ class Sensitivity:
     symbolic: float
 
 
-def symbolic_change(step: dict[str, float], figure: str) -> float:
+def symbolic_change(step: dict[str, float], figure: str, form: str = "paper") -> float:
     """Per-cent change of omega0 or Q of the nonideal model for one step of its elements."""
-    omega0, q = theory.omega0_and_q(ideal=False)
+    elements, gains = _values(form)
+    net = theory.network(form)
+    omega0, q = theory.omega0_and_q(ideal=False, form=form)
     expression = omega0 if figure == "f0" else q
-    base = {theory.symbol(k): v for k, v in VALUES.items()} | {theory.symbol(k): v for k, v in GAINS.items()}
-    base |= {theory.symbol(f"c{node}"): 0 for node in theory.NODE_CAPACITANCES}
-    base |= {theory.symbol(name): 0 for name in theory.Z_CONDUCTANCES.values()}
+    base = {theory.symbol(k): v for k, v in (elements | gains).items()}
+    base |= {theory.symbol(name): 0 for name in net.parasitics()}
     moved = base | {theory.symbol(k): v for k, v in step.items()}
     return 100 * (float(expression.subs(moved)) / float(expression.subs(base)) - 1)
 
 
-def sensitivities(folder: Path) -> list[Sensitivity]:
-    run(sensitivity_deck(str(folder)), folder)
+def sensitivities(folder: Path, form: str = "paper") -> list[Sensitivity]:
+    steps = _bench(form).steps
+    run(sensitivity_deck(str(folder), form=form), folder)
     nominal = bandpass_figures(*read_wrdata(folder / "nominal.txt"))
     results = []
-    for name, step in STEPS.items():
+    for name, step in steps.items():
         moved = bandpass_figures(*read_wrdata(folder / f"{name.lower()}.txt"))
         for index, figure in enumerate(("f0", "Q")):
             results.append(Sensitivity(name, figure, 100 * (moved[index] / nominal[index] - 1),
-                                       symbolic_change(step, figure)))
+                                       symbolic_change(step, figure, form)))
     return results
 
 
-def report() -> str:
+def report(form: str = "paper") -> str:
     """The table of both comparisons, as `python -m levbiquadlib proof` prints it."""
+    bench = _bench(form)
     with tempfile.TemporaryDirectory() as folder:
-        deviations = compare_cases(Path(folder))
+        deviations = compare_cases(Path(folder), form)
     with tempfile.TemporaryDirectory() as folder:
-        steps = sensitivities(Path(folder))
+        steps = sensitivities(Path(folder), form)
     lines = [f"ideal network in ngspice against the sympy model, f0/100 to 100 f0 with {POINTS_PER_DECADE} points a decade"
              " half a step off f0",
              f"{'case':16s} {'dB':>10s} {'at Hz':>10s} {'deg':>10s} {'at Hz':>10s}"]
@@ -244,7 +278,7 @@ def report() -> str:
     worst_db = max(deviations, key=lambda d: d.db)
     worst_deg = max(deviations, key=lambda d: d.deg)
     lines.append(f"largest: {worst_db.db:.2e} dB ({worst_db.name}), {worst_deg.deg:.2e} deg ({worst_deg.name})")
-    lines.append("sensitivities on the bandpass at VOUT3 (one-input case), per cent:")
+    lines.append(f"sensitivities on {bench.read_at}, per cent:")
     for step in steps:
         lines.append(f"  {step.name} up 1 %: {step.figure} {step.simulated:+.4f} simulated, {step.symbolic:+.4f} sympy")
     return "\n".join(lines)

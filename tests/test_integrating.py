@@ -54,6 +54,12 @@ def test_supply_over_the_budget_fails():
         integrating_cells(Budget(supply=250e-6))
 
 
+def test_longer_sinks_keep_their_cascodes_in_step(found):
+    sizing = integrating_cells(changes={"ws": 1.0, "ls": 1.0})["ddcc_integrating"][1]
+    assert (sizing.wn, sizing.ln, sizing.lnc) == (1.0, 1.0, 1.0)
+    assert sizing.sink * sizing.wn * sizing.ln > 10 * found["ddcc_integrating"][1].sink * 0.5 * 0.35
+
+
 def test_the_first_cells_keep_their_sizing():
     # the new keywords default to the first cells' values
     assert size() == size(pair=16, lin=0.9, load=12, lpc=0.5, wp=2.0, lp=1.0, cascode_share=0.5, lf=6.0)
@@ -64,6 +70,7 @@ def test_the_first_cells_keep_their_sizing():
     ("pair", 4, 6), ("pair", 8, 2), ("load", 4, 10), ("lin", 0.908, 0.91), ("lin", 0.5, 0.49),
     ("lpc", 2.0, 2.05), ("lp", 4.0, 4.1), ("wp", 8.0, 8.5), ("lf", 1.0, 0.95),
     ("cascode_share", 2.0, 2.05), ("cascode_share", 0.25, 0.2), ("c_a", 20e-15, 19e-15),
+    ("ws", 1.0, 1.05), ("ws", 0.5, 0.45), ("ls", 2.0, 2.05), ("ls", 0.35, 0.3),
 ])
 def test_sizing_keywords_just_past_their_limits(argument, good, bad):
     budget = Budget(r_load=R_INTEGRATING, c_load=X_WIRING + X_VOUT, x_peak=15e-6)

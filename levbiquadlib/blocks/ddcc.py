@@ -307,6 +307,11 @@ def _even(value: float, least: int = 2) -> int:
     return max(least, 2 * int(round(value / 2)))
 
 
+# sink fingers with gm/Id tables of the kit's nfet_01v8_lvt
+SINK_WIDTHS = (0.5, 1.0)
+SINK_LENGTHS = (0.35, 0.5, 1.0, 2.0)
+
+
 def size(budget: Budget = Budget(), tables: Tables | None = None, *, i_tail: float = 6e-6,
          i_cascode: float = 4.5e-6, linear: float = 0.18, gm_id_family: float = 12.0,
          gm_id_sink: float = 15.0, drain_room_n: float = 0.20, drain_room_p: float = 0.30,
@@ -314,7 +319,8 @@ def size(budget: Budget = Budget(), tables: Tables | None = None, *, i_tail: flo
          dc_gain: float = 40.0, r_a: float | None = None, z_ratio: float = 1.0,
          crossover_r: float = 30e6, c_a: float | None = None, pair: int = 16, lin: float = 0.9,
          load: int = 12, lpc: float = 0.5, wp: float = 2.0, lp: float = 1.0,
-         cascode_share: float = 0.5, lf: float = 6.0, pairs_by_fold: bool = False) -> Sizing:
+         cascode_share: float = 0.5, lf: float = 6.0, pairs_by_fold: bool = False, ws: float = 0.5,
+         ls: float = 0.35) -> Sizing:
     """Pick currents, finger counts, lengths and resistors for one DDCC from the budget.
 
     With a capacitor on X, node a's resistor comes from pm_target unless r_a (ohms) is
@@ -326,7 +332,8 @@ def size(budget: Budget = Budget(), tables: Tables | None = None, *, i_tail: flo
     (um) of the PMOS cascodes, wp and lp the finger width and length (um) of the PMOS
     current sources, and cascode_share the fingers of the X and Z PMOS cascodes against
     those of their sources. lf is the length (um) of the fold sources, and pairs_by_fold
-    draws the input pairs next to the fold.
+    draws the input pairs next to the fold. ws and ls are the finger width and length (um)
+    of the X and Z sinks, and the NMOS cascodes take ls as well.
     """
     tables = tables or Tables()
     quantity(i_tail, "A", "i_tail", lo=1e-6, hi=50e-6)
@@ -348,6 +355,10 @@ def size(budget: Budget = Budget(), tables: Tables | None = None, *, i_tail: flo
     length_um(wp, "wp", lo=1.0, hi=8.0)
     length_um(lp, "lp", lo=0.5, hi=4.0)
     length_um(lf, "lf", lo=1.0, hi=8.0)
+    if ws not in SINK_WIDTHS:
+        raise QuantityError("ws", f"{ws} um is not one of the swept sink widths {', '.join(map(str, SINK_WIDTHS))}")
+    if ls not in SINK_LENGTHS:
+        raise QuantityError("ls", f"{ls} um is not one of the swept sink lengths {', '.join(map(str, SINK_LENGTHS))}")
     if not 0.25 <= cascode_share <= 2:
         raise QuantityError("cascode_share", f"{cascode_share} is outside 0.25 to 2")
     notes: dict[str, float] = {}
@@ -365,7 +376,7 @@ def size(budget: Budget = Budget(), tables: Tables | None = None, *, i_tail: flo
     i_out = source * unit
 
     # NMOS sinks; the Z- copy takes a quarter of the sink, so the sink comes in eights
-    wn, ln = 0.5, 0.35
+    wn, ln = ws, ls
     sink_point = tables.lookup(NFET, wn, ln, gm_id_sink)
     wanted = i_out / (sink_point["id_per_w"] * wn)
     sink = min(range(8, 4 * source, 8), key=lambda k: (abs(math.log(k / wanted)), k))
@@ -404,7 +415,8 @@ def size(budget: Budget = Budget(), tables: Tables | None = None, *, i_tail: flo
     wpc = 2.0
     cascode_p = _even(source * cascode_share)
     fold_cascode = 4
-    wnc, lnc = 1.0, 0.35
+    # the cascodes are drawn in the sinks' stacks, so they take the sinks' length
+    wnc, lnc = 1.0, ln
 
     # vnc: cascode Vgs plus the room the sink needs under it
     cascode_n = tables.curve(NFET, "tt", wnc, lnc)
@@ -521,14 +533,16 @@ INTEGRATING = dict(dc_gain=200.0, c_a=380e-15, r_a=20e3, pair=8, lin=0.9, load=8
                    cascode_share=1.0, lpc=1.0, lf=3.0, pairs_by_fold=True)
 
 
-def integrating_cells(budget: Budget = Budget(), tables: Tables | None = None) -> dict[str, tuple[str, Sizing]]:
+def integrating_cells(budget: Budget = Budget(), tables: Tables | None = None,
+                      changes: dict | None = None) -> dict[str, tuple[str, Sizing]]:
     """Variant and sizing of each DDCC cell of the integrating form: ddcc_integrating_minus (DDCC1)
-    and ddcc_integrating (DDCC2 and DDCC3)."""
+    and ddcc_integrating (DDCC2 and DDCC3). changes replaces some of the size() keywords of
+    INTEGRATING, for studies."""
     tables = tables or Tables()
     own = Budget(vdd=budget.vdd, vcm=budget.vcm, c_load=X_WIRING + X_VOUT, r_load=R_INTEGRATING,
                  supply=budget.supply, reserve=budget.reserve, x_peak=INTEGRATING_PEAK,
                  class_a_margin=budget.class_a_margin, swing=budget.swing)
-    sizing = size(own, tables, **INTEGRATING)
+    sizing = size(own, tables, **{**INTEGRATING, **(changes or {})})
     usable = budget.supply * (1 - budget.reserve)
     total = sizing.supply("minus") + 2 * sizing.supply("plus")
     if total >= usable:
