@@ -83,15 +83,20 @@ def main(argv=None) -> int:
         parser.exit(2, f"attempts: unknown attempt {', '.join(unknown)}\n")
     if args.jobs < 1:
         parser.exit(2, "attempts: --jobs must be at least 1\n")
-    with tempfile.TemporaryDirectory() as scratch, ThreadPoolExecutor(args.jobs) as pool:
-        jobs = {(name, corner): pool.submit(run, name, corner, Path(scratch)) for name in names for corner in CORNERS}
+    table(ATTEMPTS, names, run, args.jobs)
+    return 0
+
+
+def table(attempts: dict, names: list[str], run, jobs: int) -> None:
+    """Run each named attempt at every corner, jobs at once, and print its figures and what it changed."""
+    with tempfile.TemporaryDirectory() as scratch, ThreadPoolExecutor(jobs) as pool:
+        runs = {(name, corner): pool.submit(run, name, corner, Path(scratch)) for name in names for corner in CORNERS}
         print(f"{'attempt':8s} {'corner':6s} " + " ".join(f"{figure:>13s}" for figure in FIGURES))
-        for (name, corner), job in jobs.items():
+        for (name, corner), job in runs.items():
             figures = job.result()
             print(f"{name:8s} {corner:6s} " + " ".join(f"{figures[figure]:13.4g}" for figure in FIGURES), flush=True)
         for name in names:
-            print(f"{name}: {ATTEMPTS[name][0]}")
-    return 0
+            print(f"{name}: {attempts[name][0]}")
 
 
 if __name__ == "__main__":

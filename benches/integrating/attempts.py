@@ -15,13 +15,14 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
+# benches/ comes first, so that attempts is the paper form's script, whose table this one prints with
+sys.path.insert(0, str(HERE.parent))
 from levbiquadlib import spice  # noqa: E402
 from levbiquadlib.blocks.biquad import LEADS, Biquad  # noqa: E402
 from levbiquadlib.blocks.ddcc import integrating_cells  # noqa: E402
 import block  # noqa: E402
+from attempts import CORNERS, table  # noqa: E402
 
-CORNERS = ("tt", "ss", "ff")
-FIGURES = ("f0_err_pct", "q", "notch_db", "idd_ua", "ring_atten_db")
 # node a's MOS capacitor as the sizing draws it, and a MIM of the same value at tt
 NODE_A_MOS = "sky130_fd_pr__nfet_01v8_lvt w=2 l=11.85"
 NODE_A_MIM = "XCAM ca VSS sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7"
@@ -106,14 +107,7 @@ def main(argv=None) -> int:
     unknown = [name for name in names if name not in ATTEMPTS]
     if unknown:
         parser.exit(2, f"attempts: unknown attempt {', '.join(unknown)}\n")
-    with tempfile.TemporaryDirectory() as scratch, ThreadPoolExecutor(args.jobs) as pool:
-        jobs = {(name, corner): pool.submit(run, name, corner, Path(scratch)) for name in names for corner in CORNERS}
-        print(f"{'attempt':8s} {'corner':6s} " + " ".join(f"{figure:>13s}" for figure in FIGURES))
-        for (name, corner), job in jobs.items():
-            figures = job.result()
-            print(f"{name:8s} {corner:6s} " + " ".join(f"{figures[figure]:13.4g}" for figure in FIGURES), flush=True)
-        for name in names:
-            print(f"{name}: {ATTEMPTS[name][0]}")
+    table(ATTEMPTS, names, run, args.jobs)
     return 0
 
 
