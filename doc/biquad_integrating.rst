@@ -67,6 +67,9 @@ Runs quoted here:
   (``make characterise``), with α, β and r_z from ``signoff sim
   signoff/biquad_integrating.toml ddcc_ac --schematic --corner tt`` and the
   same for ddcc_char, against the vm run of J1.
+* run T2: ``proof.block_g1()`` at tt, as tests/test_proof_integrating.py
+  runs it: the vm bench's AC part on the block with R1's strips 1 % shorter
+  and R1 measured on a replica of them in the same deck.
 * runs X2: scratch studies outside the repository with the committed decks:
   ddcc_alpha under 12 mismatch seeds (``.option seed``) with the cells as
   signed off and with larger sinks, the follower margin of the extracted
@@ -303,6 +306,13 @@ the capacitances of ddcc_ac at 1 and 10 MHz. With the extracted cells'
 α and β (run J1's ddcc_ac) it gives 3.822 MHz, 0.990 and 29.3 dB against
 the schematic block.
 
+G1 up 0.996 % moves the block's f0 by +0.582 % and its Q by −0.326 % (run
+T2), 0.585 % for 1 %, outside the 0.5 ± 0.05 % of the ideal network. The
+lead capacitor across R1 is the cause: its lead is ω·R1·Cp1, so G1 moves
+DDCC1's phase as well, and a lag raises f0. Without the lead capacitors the
+same step moves f0 by +0.539 % (0.542 % for 1 %) and Q by −0.361 %. The
+test of the block as built is kept as an expected failure.
+
 Attempts on the notch
 ---------------------
 
@@ -376,6 +386,8 @@ Known weaknesses
 ----------------
 
 * Rows 1 and 2 fail over Monte Carlo through the spread of α (see Results).
+* G1's sensitivity on the block is 0.585 % for 1 % with the lead capacitors
+  (run T2).
 * The notch fails at ss and ff (attempts above), and DDCC1's margin row
   fails with the lead capacitor that holds Q.
 * The phase budget of the integrating form, leads and lags under 2.5° at

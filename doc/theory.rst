@@ -297,5 +297,5 @@ therefore no current-mode or TIM responses and no current-mode allpass.
 
 The transistor-level bandpass and notch of ``biquad_integrating`` are held
 against ``integrating_f0_q()`` with the measured α, β and r_z at tt in the
-integrating biquad document (run T1). The G1 sensitivity on the
-transistor-level block is not done yet.
+integrating biquad document (run T1), and so is G1's sensitivity on the
+transistor-level block (run T2).

@@ -282,3 +282,66 @@ def report(form: str = "paper") -> str:
     for step in steps:
         lines.append(f"  {step.name} up 1 %: {step.figure} {step.simulated:+.4f} simulated, {step.symbolic:+.4f} sympy")
     return "\n".join(lines)
+
+
+# G1 on the transistor-level integrating block: the vm bench's AC part with R1's strips shortened
+ROOT = Path(__file__).resolve().parents[1]
+BLOCK_DECK = ROOT / "benches" / "integrating" / "vm.sp"
+BLOCK_CELLS = [ROOT / "netlists" / "ddcc_integrating.spice", ROOT / "netlists" / "ddcc_integrating_minus.spice"]
+STEP_MARK = "* the step on VA"
+
+
+@dataclass(frozen=True)
+class BlockStep:
+    """G1's step and the changes of f0 and Q it made on the block, in per cent."""
+
+    g1: float
+    f0: float
+    q: float
+
+    @property
+    def f0_per_g1(self) -> float:
+        return self.f0 / self.g1
+
+
+def block_g1(folder: Path, corner: str = "tt", length: float | None = None, leads=None) -> BlockStep:
+    """G1 up about 1 % on the integrating block's schematic: R1's strips are shortened to length
+    (um), R1 is measured on a replica of its strips in the same deck, and f0 and Q are read as
+    the vm bench reads them."""
+    from .blocks.biquad import Biquad
+
+    block = Biquad(form="integrating", leads=leads)
+    model, _, strip, strips = block.resistor_unit()
+    length = strip * 0.99 if length is None else length
+    if not 0 < length < strip:
+        raise ProofError(f"R1's strips must be shorter than {strip} um, not {length}")
+    text = BLOCK_DECK.read_text()
+    if STEP_MARK not in text:
+        raise ProofError(f"{BLOCK_DECK.name}: no '{STEP_MARK}' to end the AC part at")
+    deck = text.split(STEP_MARK)[0] + "\n".join([
+        f"let r1_sim = -{strips}/real(ac1.i(vr1)[0])", "print r1_sim", ".endc", ".end", ""])
+    resistor = block.resistors["R1"].name
+    netlist = block.spice()
+    line = f"XR1 X1 VR VSS {resistor}"
+    head = f".subckt {resistor} "
+    if line not in netlist or head not in netlist:
+        raise ProofError("the integrating netlist has no R1 of its own subcircuit")
+    definition = netlist[netlist.index(head):]
+    definition = definition[:definition.index(".ends") + len(".ends")]
+    figures = []
+    for index, value in enumerate((strip, length)):
+        moved = definition.replace(resistor, f"{resistor}_g1").replace(f"l={strip:g}", f"l={value:g}")
+        path = Path(folder) / f"block_g1_{index}.spice"
+        path.write_text(moved + "\n" + netlist.replace(line, f"XR1 X1 VR VSS {resistor}_g1"))
+        replica = f"Vr1 r1 0 dc 0 ac 1\nXRr1 r1 0 0 {model} l={value:g} mult=10000\n.option"
+        try:
+            figures.append(spice.run(deck.replace(".option", replica, 1), [*map(str, BLOCK_CELLS), str(path)],
+                                     corner, workdir=str(folder), timeout=300))
+        except spice.SimulationError as error:
+            raise ProofError(str(error).replace("\n", "; ")) from None
+    for name in ("r1_sim", "f0", "q"):
+        if any(name not in run or not math.isfinite(run[name]) for run in figures):
+            raise ProofError(f"the block's vm run printed no {name}")
+    nominal, stepped = figures
+    return BlockStep(g1=100 * (nominal["r1_sim"] / stepped["r1_sim"] - 1),
+                     f0=100 * (stepped["f0"] / nominal["f0"] - 1), q=100 * (stepped["q"] / nominal["q"] - 1))

@@ -101,3 +101,28 @@ def test_report_names_the_read_point_and_the_largest_deviations():
     assert "outside" not in text
     assert re.search(r"^largest: \S+ dB \(\w+\), \S+ deg \(\w+\)$", text, re.M)
     assert "b21 up 1 %: Q +0.4988 simulated, +0.4988 sympy" in text
+
+
+def test_g1_on_the_transistor_block_without_leads(tmp_path):
+    step = proof.block_g1(tmp_path, leads=(0, 0))
+    assert step.g1 == pytest.approx(1.0, abs=0.05)
+    assert step.f0_per_g1 == pytest.approx(0.5, abs=0.05)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: Cp1 across R1 gives DDCC1 a lead of w R1 Cp1, so G1 moves "
+                                       "the loop's phase as well and f0 by 0.585 % for 1 % (signoff/pending)")
+def test_g1_on_the_transistor_block_as_built(tmp_path):
+    assert proof.block_g1(tmp_path).f0_per_g1 == pytest.approx(0.5, abs=0.05)
+
+
+def test_g1_step_must_shorten_r1(tmp_path):
+    with pytest.raises(proof.ProofError, match="shorter"):
+        proof.block_g1(tmp_path, length=4.59)
+
+
+def test_g1_needs_the_vm_deck_s_step_mark(tmp_path, monkeypatch):
+    deck = tmp_path / "vm.sp"
+    deck.write_text("* a deck without its transient\n.end\n")
+    monkeypatch.setattr(proof, "BLOCK_DECK", deck)
+    with pytest.raises(proof.ProofError, match="no '"):
+        proof.block_g1(tmp_path)
