@@ -115,10 +115,10 @@ The lead capacitors
 The followers lag at f0, and the lag adds to each integrator's loop. The
 summed lag raises Q: with the cells as signed off and no leads the bandpass
 gives Q 1.28, 1.53 and 1.17 at tt, ss and ff and a notch of 10 to 15 dB
-(attempt B1). The lag at each corner's f0 is the follower's own lag at a
-fixed frequency times f0. The first goes with the MOS corner and with R,
-because the loop gain of the class-A X stage is gm times the 10 kΩ, and
-the second with R and C. The locked corners pair them against each other,
+(attempt B1). The lag at each corner's f0 is the follower's lag per hertz
+times f0. The lag per hertz goes with the MOS corner and with R, because
+the loop gain of the class-A X stage is gm times the 10 kΩ, and f0 goes
+with R and C. The locked corners pair them against each other,
 so the lag at f0 spreads from ss to ff by about 2.4 to 1, Σφ = 1 − 1/Q of
 0.35 rad at ss against 0.14 rad at ff.
 
