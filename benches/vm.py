@@ -63,6 +63,35 @@ def filter_figures(high: int) -> list[str]:
     ]
 
 
+def ring_down(output: str, step: float, resistor: str) -> list[str]:
+    """ring_atten_db after a step at `step` us: the peak-to-peak from 0.2 to 0.5 us after it over that
+    from 2.5 to 3 us, in dB, the lesser of v(output) and IOUT's current through Vout, which returns
+    to VCM through `resistor` of 10 kOhm; -100 for a run that left the supply or stopped early."""
+    early = f"from={step + 0.2:g}u to={step + 0.5:g}u"
+    late = f"from={step + 2.5:g}u to={step + 3:g}u"
+    return [
+        "* a run stopped early by one of the conditions above has not reached the late window",
+        f"let finished = vecmax(time) ge {step + 3:g}u",
+        "if rails_ok*finished > 0.5",
+        f"  meas tran v_early_hi max v({output}) {early}",
+        f"  meas tran v_early_lo min v({output}) {early}",
+        f"  meas tran v_late_hi max v({output}) {late}",
+        f"  meas tran v_late_lo min v({output}) {late}",
+        f"  meas tran i_early_hi max i(vout) {early}",
+        f"  meas tran i_early_lo min i(vout) {early}",
+        f"  meas tran i_late_hi max i(vout) {late}",
+        f"  meas tran i_late_lo min i(vout) {late}",
+        f"  let ring_{output}_db = 20*log10((v_early_hi - v_early_lo)/max(v_late_hi - v_late_lo, 1u))",
+        f"  * IOUT is a current into VCM; 1 uV across {resistor} = 10 kOhm is 0.1 nA",
+        "  let ring_iout_db = 20*log10((i_early_hi - i_early_lo)/max(i_late_hi - i_late_lo, 0.1n))",
+        f"  let ring_atten_db = min(ring_{output}_db, ring_iout_db)",
+        "else",
+        "  * the run left the supply, for the kit's false branch or by diverging, a fail",
+        "  let ring_atten_db = -100",
+        "end",
+    ]
+
+
 def deck() -> str:
     block = Biquad()
     r_model, r_w, r_l, r_units = block.resistor_unit()
@@ -135,25 +164,7 @@ def deck() -> str:
     ]
     lines += rails_check(["xb.xd1", "xb.xd2", "xb.xd3"])
     lines += [
-        "* a run stopped early by one of the conditions above has not reached the late window",
-        "let finished = vecmax(time) ge 8u",
-        "if rails_ok*finished > 0.5",
-        "  meas tran v_early_hi max v(vout1) from=5.2u to=5.5u",
-        "  meas tran v_early_lo min v(vout1) from=5.2u to=5.5u",
-        "  meas tran v_late_hi max v(vout1) from=7.5u to=8u",
-        "  meas tran v_late_lo min v(vout1) from=7.5u to=8u",
-        "  meas tran i_early_hi max i(vout) from=5.2u to=5.5u",
-        "  meas tran i_early_lo min i(vout) from=5.2u to=5.5u",
-        "  meas tran i_late_hi max i(vout) from=7.5u to=8u",
-        "  meas tran i_late_lo min i(vout) from=7.5u to=8u",
-        "  let ring_vout1_db = 20*log10((v_early_hi - v_early_lo)/max(v_late_hi - v_late_lo, 1u))",
-        "  * IOUT is a current into VCM; 1 uV across R4 = 10 kOhm is 0.1 nA",
-        "  let ring_iout_db = 20*log10((i_early_hi - i_early_lo)/max(i_late_hi - i_late_lo, 0.1n))",
-        "  let ring_atten_db = min(ring_vout1_db, ring_iout_db)",
-        "else",
-        "  * the run left the supply, for the kit's false branch or by diverging, a fail",
-        "  let ring_atten_db = -100",
-        "end",
+        *ring_down("vout1", step=5.0, resistor="R4"),
         "print finished ring_atten_db",
         ".endc",
         ".end",
