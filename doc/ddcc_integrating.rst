@@ -99,7 +99,10 @@ Figures on the extracted cells
 Each place of the integrating form has its own load on X: DDCC1 and DDCC2
 drive 10 kΩ with 50 fF of wiring beside the cell's own capacitance, DDCC3
 drives VOUT's 10 kΩ with 250 fF (the wiring and the 200 fF load). The phase
-margin is read back from the closed follower as loop = β/(1 − β).
+margin is read back from the closed follower as loop = β/(1 − β). Run I1
+was made before the block had its lead capacitors. ddcc_ac now loads DDCC1
+and DDCC2 with them as well (750 and 375 fF in all), and those figures are
+in the integrating biquad document (run J1 there).
 
 .. list-table:: Run I1
    :header-rows: 1
@@ -264,8 +267,11 @@ Known weaknesses
 * The net lag at 5.4 MHz is −9.3° for DDCC1 and −8.4° for DDCC2, far over
   the 1° and 1.5° that the integrating form's notch allows each
   integrator. The cell's speed is held by the fold nodes' wiring and by
-  the offset that more fold current brings, so the block must add a lead
-  of its own to each integrator.
+  the offset that more fold current brings, so the block adds a lead
+  capacitor to each integrator (the integrating biquad document).
+* The Z current transfer spreads under mismatch with a sigma of 3.8 % (Z+)
+  and 9.2 % (Z−), because the X and Z sinks and the Z− copy are small
+  (runs X2 of the integrating biquad document).
 * The X offset's sigma is 4.7 mV on the extracted cell against 3.5 mV on
   the schematic, which leaves about 3.2 sigma to row 6.
 * The cells are 8 489 and 10 100 µm², against the 5 000 to 5 500 µm² that
