@@ -329,8 +329,10 @@ run answers the finding so far.
        (run I1). With the integrating block's benches (one vm deck a sample
        with op, AC and step, 17 to 20 s each on the schematic) its whole
        configuration took 970 s pinned to two cores, the spec check 832 s
-       of it (run J1), inside its 20 minutes. The paper form's 1 661 s is
-       still over.
+       of it (run J1), inside its 20 minutes. .ci/run of the commit that
+       added them, on a clean clone pinned to two cores, took 2 632 s in
+       all: the paper form's spec check 1 427 s, still over its 20 minutes,
+       and the integrating form's 592 s.
      - .ci/run time in each closing note.
    * - DR-25 DDCC1's lag and DDCC2's lag do not count alike
      - 5° of lag in each follower at the ss f0, cancelled by one lead of
