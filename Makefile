@@ -3,14 +3,35 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG = signoff/biquad.toml
 CORNERS = tt ss ff
 
-.PHONY: views netlists drc lvs pex signoff test sizing alpha characterise proof attempts attempts-integrating gmid clean
+.PHONY: views cells check passives netlists drc lvs pex signoff test sizing alpha characterise proof attempts attempts-integrating gmid clean
+
+CELLS = build/cells
 
 views:
 	$(PYTHON) -m levbiquadlib views -o build
 
+# the five primitives as the command line writes them, signed off by signoff/cells.toml
+cells:
+	$(PYTHON) -m levbiquadlib cell pair --dev nfet_01v8_lvt --w 4 --l 0.5 --m 4 --style centroid -o $(CELLS)
+	$(PYTHON) -m levbiquadlib cell mirror --dev pfet_01v8_lvt --w 8 --l 0.35 --ratio 1:1:1 -o $(CELLS)
+	$(PYTHON) -m levbiquadlib cell mim --c 4p -o $(CELLS)
+	$(PYTHON) -m levbiquadlib cell res --r 10k -o $(CELLS)
+	$(PYTHON) -m levbiquadlib cell ring --around $(CELLS)/pair.gds -o $(CELLS)
+
+# guard rings and common centroids of every cell, read from the GDS
+check: views cells
+	$(PYTHON) -m levbiquadlib check build/gds/*.gds $(CELLS)/*.gds
+
+# the cells' resistor and capacitor at each corner of the last cells run, against hand values
+passives:
+	$(PYTHON) -m levbiquadlib.passives build/signoff/cells
+
 # refresh the committed SPICE and LEF after a change to the cells
-netlists:
+netlists: cells
 	$(PYTHON) -m levbiquadlib views -o build --commit
+	mkdir -p netlists/cells lef/cells
+	cp $(CELLS)/*.spice netlists/cells/
+	cp $(CELLS)/*.lef lef/cells/
 
 drc: views
 	signoff run $(CONFIG) --only drc

@@ -6,8 +6,9 @@ reviews, with what the project did about each and the test or run that
 covers it. Runs S2 and S4, R3 and the runs of the DDCC on the schematic are
 described in the DDCC document, runs I1 and RI1 in the integrating DDCC
 document, runs P1 and P2 in the theory document, runs S5, S7, S8, A and R4
-in the biquad document and runs J1, B, G, T1 and X2 in the integrating
-biquad document. "Not covered yet" means no test or
+in the biquad document, runs J1, B, G, T1 and X2 in the integrating
+biquad document, and runs C2 and K1 in the document on the primitives as
+cells. "Not covered yet" means no test or
 run answers the finding so far.
 
 .. list-table::
@@ -120,10 +121,15 @@ run answers the finding so far.
      - The Y2 half-width fault is a patch of the sizing code, rebuilt with
        make views and listed in the configuration. In run S4 it moves all 40
        samples of row 6 to +16.4 to +38.3 mV, and offset_mc fails under it
-       as the faults check requires. The other four faults are not built
-       yet.
-     - The faults check of every sign-off run; tests/test_faults.py (the
-       patch applies and moves the offset past 15 mV).
+       as the faults check requires. The deleted guard ring is a patch of the
+       assembler that leaves out the ring of the DDCC region holding the
+       native input pairs, rebuilt with make views and listed as a command
+       fault: our own ring check (make check) must fail on it, and it
+       reports the pairs outside every p-tap ring. The three faults of the
+       biquad's wiring and resistors wait for its layout.
+     - The faults check of every sign-off run; tests/test_faults.py (each
+       patch applies, the Y2 patch moves the offset past 15 mV, and the ring
+       check fails on the patched DDCC).
    * - DR-10 CI time mis-stated
      - 120 minutes planned against 60.
      - medium

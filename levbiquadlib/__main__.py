@@ -1,15 +1,18 @@
-"""Command line: python -m levbiquadlib views | ddcc-report | characterise | proof."""
+"""Command line: python -m levbiquadlib views | cell | ddcc-report | characterise | proof | check."""
 
 from __future__ import annotations
 
-import argparse
 import os
 import shutil
 import sys
 import tempfile
 from pathlib import Path
 
+from .cli import CommandError, Parser, add_cell, file_target, missing_folders, run_cell
 from .units import QuantityError
+
+CORNERS = ("tt", "ss", "ff")
+
 
 def views(out: Path, commit: bool) -> None:
     from .blocks.ddcc import cell, cells, integrating_cells
@@ -42,29 +45,46 @@ def main(argv=None) -> int:
     if argv[:1] == ["characterise"]:
         from .characterise import main as characterise
         return characterise(argv[1:])
-    parser = argparse.ArgumentParser(prog="python -m levbiquadlib")
-    commands = parser.add_subparsers(dest="command", required=True)
+    if argv[:1] == ["check"]:
+        from .checks import main as check
+        return check(argv[1:])
+    parser = Parser(prog="python -m levbiquadlib")
+    commands = parser.add_subparsers(dest="command", metavar="COMMAND", required=True)
     view = commands.add_parser("views", help="write the GDS, SPICE and LEF of every cell")
-    view.add_argument("-o", "--out", default="build", type=Path)
+    view.add_argument("-o", "--out", default="build", type=Path, help="output folder (default build)")
     view.add_argument("--commit", action="store_true", help="also refresh netlists/ and lef/")
+    add_cell(commands)
     report = commands.add_parser("ddcc-report", help="size the DDCC and simulate the sizing figures")
     report.add_argument("-o", "--out", type=Path, help="write the report here as well")
-    report.add_argument("--corners", default="tt,ss,ff")
+    report.add_argument("--corners", default=",".join(CORNERS), help=f"comma-separated, from {', '.join(CORNERS)}")
     report.add_argument("--form", choices=("paper", "integrating"), default="paper",
                         help="the cells of the paper's form (default) or of the integrating form")
     commands.add_parser("characterise", help="tracking errors of the DDCC from signoff's bench runs")
-    check = commands.add_parser("proof", help="the ideal network of one form in ngspice against the sympy model")
-    check.add_argument("--form", choices=("paper", "integrating"), default="paper",
+    proof = commands.add_parser("proof", help="the ideal network of one form in ngspice against the sympy model")
+    proof.add_argument("--form", choices=("paper", "integrating"), default="paper",
                        help="the paper's form (default) or the integrating form")
-    check.add_argument("--deck", type=Path, help="write the ideal network's deck here and run nothing")
+    proof.add_argument("--deck", type=Path, help="write the ideal network's deck here and run nothing")
+    commands.add_parser("check", help="guard-ring closure and centroid symmetry of GDS files")
     args = parser.parse_args(argv)
+    prog = f"{parser.prog} {args.command}" + (f" {args.kind}" if args.command == "cell" else "")
     try:
         if args.command == "views":
+            for kind in ("gds", "spice", "lef"):
+                missing_folders(args.out / kind, "-o")
             views(args.out, args.commit)
+        elif args.command == "cell":
+            for path in run_cell(args):
+                print(path)
         elif args.command == "ddcc-report":
+            corners = args.corners.split(",")
+            unknown = [corner for corner in corners if corner not in CORNERS]
+            if unknown:
+                raise CommandError("--corners", f"{', '.join(map(repr, unknown))} is not one of {', '.join(CORNERS)}")
+            if args.out:
+                file_target(args.out, "-o")
             from .blocks.ddcc_report import report, report_integrating
             make_report = report_integrating if args.form == "integrating" else report
-            text = make_report(args.corners.split(","))
+            text = make_report(corners)
             print(text)
             if args.out:
                 temporary = args.out.with_suffix(".tmp")
@@ -74,9 +94,7 @@ def main(argv=None) -> int:
             from .proof import ProofError, deck, report as proof_report
             if args.deck:
                 # the deck replaces its target, so a device or folder there is refused
-                if args.deck.exists() and not args.deck.is_file():
-                    print(f"proof: {args.deck} is not a regular file", file=sys.stderr)
-                    return 2
+                file_target(args.deck, "--deck")
                 temporary = args.deck.with_suffix(".tmp")
                 temporary.write_text(deck(form=args.form))
                 os.replace(temporary, args.deck)
@@ -84,10 +102,10 @@ def main(argv=None) -> int:
                 try:
                     print(proof_report(args.form))
                 except ProofError as error:
-                    print(f"proof: {error}", file=sys.stderr)
+                    print(f"{prog}: {error}", file=sys.stderr)
                     return 1
-    except QuantityError as error:
-        print(f"error: {error}", file=sys.stderr)
+    except (CommandError, QuantityError) as error:
+        print(f"{prog}: error: {error}", file=sys.stderr)
         return 2
     return 0
 

@@ -7,13 +7,14 @@ ddcc. The notch is set by their summed lag at f0, about -20 log10(Q sum) dB.
 
 from __future__ import annotations
 
-import argparse
 import cmath
 import math
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from .cli import Parser
 
 from .spice import SimulationError, parse_figures
 
@@ -202,7 +203,7 @@ def integrating_comparison(figures: dict[str, float], corner: str = "tt") -> lis
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m levbiquadlib characterise",
+    parser = Parser(prog="python -m levbiquadlib characterise",
                                      description="tracking errors of the DDCC from a spec folder of signoff runs")
     parser.add_argument("folder", type=Path, nargs="+",
                         help="build/signoff/CONFIG/spec, with ddcc_ac, ddcc_char and ddcc_alpha runs; for the integrating "

@@ -41,9 +41,9 @@ def corners(limits: Path = LIMITS) -> dict[str, dict]:
     return found
 
 
-def model_lines(corner: str) -> list[str]:
-    """The kit's model files for one corner of the specification, as signoff puts them together."""
-    known = corners()
+def model_lines(corner: str, limits: Path = LIMITS) -> list[str]:
+    """The kit's model files for one corner of a configuration, as signoff puts them together."""
+    known = corners(limits)
     if corner not in known:
         raise SimulationError(f"unknown corner '{corner}'")
     entry = known[corner]
@@ -63,9 +63,10 @@ def model_lines(corner: str) -> list[str]:
     return switches + [f".include {COMBINED / name}" for name in files] + [f".temp {entry.get('temp', 27)}"]
 
 
-def prepare(deck: str, netlists: list[str], corner: str = "tt", values: dict | None = None) -> str:
+def prepare(deck: str, netlists: list[str], corner: str = "tt", values: dict | None = None,
+            limits: Path = LIMITS) -> str:
     """The bench deck with the corner's models and our netlists put in after its title line."""
-    models = model_lines(corner)
+    models = model_lines(corner, limits)
     values = {"vdd": 1.4, **(values or {})}
     for key, value in values.items():
         deck = deck.replace("{" + key + "}", str(value))
@@ -99,9 +100,9 @@ def execute(text: str, folder: Path, timeout: int = 600) -> str:
 
 
 def run(deck: str, netlists: list[str], corner: str = "tt", values: dict | None = None,
-        workdir: str | None = None, timeout: int = 600) -> dict[str, float]:
+        workdir: str | None = None, timeout: int = 600, limits: Path = LIMITS) -> dict[str, float]:
     """Run one deck and return its printed figures; any ngspice error fails the run."""
-    text = prepare(deck, netlists, corner, values)
+    text = prepare(deck, netlists, corner, values, limits)
     with tempfile.TemporaryDirectory(dir=workdir) as folder:
         output = execute(text, Path(folder), timeout)
     figures = parse_figures(output)

@@ -78,7 +78,9 @@ def quantity(value, unit: str, name: str, *, lo: float | None = None, hi: float 
         raise QuantityError(name, f"not a quantity: {value!r}")
     if not math.isfinite(number):
         raise QuantityError(name, f"not a finite number: {value!r}")
-    if lo is not None and (number < lo or (lo_open and number == lo)):
+    if lo is not None and lo_open and number <= lo:
+        raise QuantityError(name, f"{format_si(number, unit)} must be more than {format_si(lo, unit)}")
+    if lo is not None and number < lo:
         raise QuantityError(name, f"{format_si(number, unit)} is under the minimum {format_si(lo, unit)}")
     if hi is not None and number > hi:
         raise QuantityError(name, f"{format_si(number, unit)} is over the maximum {format_si(hi, unit)}")

@@ -20,7 +20,7 @@ def shapes(cell, layer):
 
 def draft_ddcc():
     """The draft DDCC device list, its X and Z sources on two mirror lines and its sinks on two stack rows."""
-    sources = Mirror(P, 2, 1, "1:7:7:2:1", diode=False, gate="IBIAS", source="VDD",
+    sources = Mirror(P, 2, 1, "2:7:7:2:2", diode=False, gate="IBIAS", source="VDD",
                      drains=("pb", "ta", "tb", "rp", "vnc"), body="VDD", name="p1a")
     outputs = Mirror(P, 2, 1, "10:10", diode=False, gate="IBIAS", source="VDD", drains=("xp", "zp"), body="VDD",
                      name="p1b")

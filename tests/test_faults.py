@@ -45,3 +45,17 @@ def test_y2_fault_moves_the_offset(tmp_path):
     figures = spice.run(deck, [str(tmp_path / "ddcc.spice"), str(tmp_path / "ddcc_minus.spice")], "tt",
                         workdir=str(tmp_path))
     assert abs(figures["x_offset_mv"]) > 15, figures["x_offset_mv"]
+
+
+def test_ring_fault_is_caught_by_the_ring_check(tmp_path):
+    """The patched DDCC drawn in a copy of the tree: the ring check must fail on the pairs left outside."""
+    copy = tmp_path / "tree"
+    shutil.copytree(ROOT / "levbiquadlib", copy / "levbiquadlib")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / "ring_deleted.patch")],
+                   cwd=copy, check=True)
+    subprocess.run([sys.executable, "-c", "from levbiquadlib.blocks.ddcc import cell; cell('ddcc').write('out')"],
+                   cwd=copy, capture_output=True, text=True, check=True)
+    result = subprocess.run([sys.executable, "-m", "levbiquadlib", "check", "out/ddcc.gds"], cwd=copy,
+                            capture_output=True, text=True)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "outside every p-tap ring" in result.stdout

@@ -152,17 +152,20 @@ def digest(primitive):
     polygons = sorted((p.layer, p.datatype, tuple((round(x, 4), round(y, 4)) for x, y in p.points))
                       for p in cell.polygons)
     texts = sorted((t.text, t.layer, t.texttype, round(t.origin[0], 4), round(t.origin[1], 4)) for t in cell.labels)
-    return hashlib.sha256(repr((polygons, texts, primitive.spice())).encode()).hexdigest()[:16]
+    netlist = primitive.spice().split("\n", 1)[1]  # the header line names the generator
+    return hashlib.sha256(repr((polygons, texts, netlist)).encode()).hexdigest()[:16]
 
 
-# Digests of the 1.8 V rows as they were drawn before the native device came in.
+# Digests of the 1.8 V rows as they were drawn before the native device came in. The
+# 1:1:2 mirror has since been redrawn with one unit split over the row's ends, so that
+# its three devices share a centroid.
 @pytest.mark.parametrize("name, expected", [
-    ("nfet_01v8 row", "9db33d7a970664a4"),
-    ("nfet_01v8_lvt row", "843cc622db8b8ddd"),
-    ("pfet_01v8_lvt pair", "3007c227990c8e44"),
-    ("nfet_01v8_lvt mirror", "54fca4516347dba3"),
-    ("nfet_01v8_lvt stack", "2f9828aa9721d695"),
-    ("pfet_01v8 row", "23a78b104500eeb6"),
+    ("nfet_01v8 row", "68f040b1ca5dbc05"),
+    ("nfet_01v8_lvt row", "72ca354480acdde5"),
+    ("pfet_01v8_lvt pair", "d4bbfe1a797bdf91"),
+    ("nfet_01v8_lvt mirror", "a694bb79cc64f2e2"),
+    ("nfet_01v8_lvt stack", "717e29a9309448d7"),
+    ("pfet_01v8 row", "737c781f20b010d4"),
 ])
 def test_thin_oxide_rows_are_unchanged(name, expected):
     row = thin_rows()[name]

@@ -127,3 +127,50 @@ def test_ring_alone_is_closed_and_has_no_devices():
     region = gdstk.boolean(taps, [], "or")
     assert len(region) == 1 and len(taps) == 4
     assert any((p.layer, p.datatype) == tech.LAYERS["nwell"] for p in cell.polygons)
+
+
+# common centroid
+
+def finger_centres(row):
+    """x of each finger's middle by device (gate, diffusions), dummies left out."""
+    centres = {}
+    for index, gate in enumerate(row.gates):
+        if gate is None:
+            continue
+        nets = tuple(sorted({row.diffusions[index], row.diffusions[index + 1]}))
+        if nets == (gate,):
+            continue
+        centres.setdefault((gate, nets), []).append(row.gate_x(index) + row.l / 2)
+    return centres
+
+
+@pytest.mark.parametrize("ratio", ["1:1", "2:1:1", "10:7:5", "1:2", "3:3", "1:1:2"])
+def test_mirror_units_share_one_centroid(ratio):
+    row = Mirror("nfet_01v8_lvt", 1, 0.5, ratio, source="VSS", body="VSS").row
+    centres = finger_centres(row)
+    means = [sum(xs) / len(xs) for xs in centres.values()]
+    assert len(means) == len(ratio.split(":"))
+    assert max(means) - min(means) < 1e-6
+    counts = sorted(len(xs) for xs in centres.values())
+    assert counts == sorted(2 * int(part) for part in ratio.split(":"))
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 6])
+def test_pair_units_share_one_centroid(fingers):
+    row = Pair("nfet_01v8_lvt", 1, 0.5, fingers).row
+    means = [sum(xs) / len(xs) for xs in finger_centres(row).values()]
+    assert len(means) == 2 and abs(means[0] - means[1]) < 1e-6
+
+
+def test_split_end_units_keep_their_dummies_on_the_source():
+    row = Mirror("nfet_01v8_lvt", 1, 0.5, "1:1", source="VSS", body="VSS").row
+    assert row.gates[0] == row.gates[-1] == "VSS"
+    assert row.gates[1] is None and row.gates[-2] is None
+    assert row.diffusions[2] == row.diffusions[-3] == "G"
+
+
+@pytest.mark.parametrize("ratio", ["1:1:1", "1:7:7:2:1"])
+def test_three_odd_counts_are_refused(ratio):
+    with pytest.raises(QuantityError) as caught:
+        Mirror("nfet_01v8_lvt", 1, 0.5, ratio)
+    assert caught.value.argument == "ratio"

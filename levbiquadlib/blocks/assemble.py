@@ -189,6 +189,7 @@ class Block:
 
     # netlist and views as for a primitive
     layout = Primitive.layout
+    generator = "python -m levbiquadlib views"
     lef = Primitive.lef
     write = Primitive.write
 

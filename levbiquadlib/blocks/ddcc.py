@@ -422,7 +422,9 @@ def size(budget: Budget = Budget(), tables: Tables | None = None, *, i_tail: flo
     cascode_n = tables.curve(NFET, "tt", wnc, lnc)
     vgs_cascode = float(np.interp(per_sink_finger / wnc, cascode_n.id_per_w, cascode_n.vgs))
     vnc = vgs_cascode + drain_room_n
-    vnc_gen = _generator(tables, NFET, vnc, 2 * unit, 0.5)
+    # two fingers of twice the length each, so that the diode and its mirror share a centroid
+    width, length, _ = _generator(tables, NFET, vnc, 2 * unit, 0.5)
+    vnc_gen = (width, round(2 * length, 2), 2)
 
     # vpc: VDD less the cascode Vsg and the room the family source needs
     cascode_p_curve = tables.curve(PFET, "tt", wpc, lpc)
@@ -648,7 +650,10 @@ def cell(name: str, variant: str | None = None, sizing: Sizing | None = None):
         Mirror(s.tail_model, s.wt, s.lt, f"{unit(s.tail)}:{unit(s.tail)}", diode=False, gate="vnt", source="VSS",
                drains=("sb1", "sb2"), body="VSS", name=f"{name}_tails_b"),
     ]
-    generators = MosRow(NFET, s.vnc_gen[0], s.vnc_gen[1], ["vnc", "VSS", "vpc"], ["vnc", "vnc"], "VSS",
+    # the vnc diode takes both ends and its mirror the middle
+    if s.vnc_gen[2] != 2:
+        raise QuantityError("vnc_gen", f"{s.vnc_gen[2]} fingers a device; the generator row is drawn for 2")
+    generators = MosRow(NFET, s.vnc_gen[0], s.vnc_gen[1], ["vnc", "VSS", "vpc", "VSS", "vnc"], ["vnc"] * 4, "VSS",
                         name=f"{name}_vnc")
     capacitor = [MosRow(NFET, s.wca, s.lca, ["VSS"] * (half + 1), ["ca"] * half, "VSS", name=f"{name}_cap{index}")
                  for index, half in enumerate(_split(s.cap))]
@@ -659,7 +664,7 @@ def cell(name: str, variant: str | None = None, sizing: Sizing | None = None):
     resistors = [r.primitive(name) for r in s.resistors()]
     # the native pairs, the resistors and the capacitor get rings of their own, so that no
     # diffusion lies more than 15 um from a tap (LU.2)
-    nmos = [sinks[:2]] + [[row] for row in sinks[2:]] + load + [[tails[1]], [tails[2]], [tails[0], generators]]
+    nmos = [sinks[:2]] + [[row] for row in sinks[2:]] + load + [[tails[1]], [tails[2]], [tails[0]], [generators]]
     inputs = [[pair_a], [pair_b]]
     passives = [resistors[:2], resistors[2:]]
 

@@ -82,6 +82,8 @@ MOST = UNITS_MAX * unit_farads(tech.MIM_SIDE_MAX)
 class MimArray(Primitive):
     """c in `units` equal squares of sky130_fd_pr__cap_mim_m3_1, top plates on `top`.
 
+    c and unit are in F (a number, or a string such as "4p").
+
     The count is c / unit rounded, and the side is then worked out from the
     kit model so that the whole array is c at tt. Without a unit the count
     comes from 250 fF units, held to UNITS_MAX. The bottom plates are one

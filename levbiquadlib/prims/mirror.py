@@ -6,15 +6,19 @@ from dataclasses import dataclass
 
 from ..units import QuantityError, ratio
 from .base import cell_name, net_name, tag
-from .mos import MosRow, RowPrimitive, interleave, unit_row
+from .mos import MosRow, RowPrimitive, centroid, unit_row
 
 
 @dataclass(frozen=True)
 class Mirror(RowPrimitive):
     """Devices sized by `ratio` in two-finger units of width w, sharing gate and source.
 
+    w is the finger width and l the gate length, both in um; `ratio` counts
+    two-finger units, so "2:4" gives the reference 4 fingers and the output 8.
+
     Entry 0 is the reference, whose drain is the gate net when `diode` is
-    set. `drains` names one drain net per entry (by default D0, D1 and so
+    set. The units share one centroid, so at most two entries of the ratio
+    may be odd. `drains` names one drain net per entry (by default D0, D1 and so
     on, with the gate net for a diode reference). A dummy tied to the source
     closes each end.
     """
@@ -71,6 +75,6 @@ class Mirror(RowPrimitive):
         return tuple(dict.fromkeys((self.gate, self.source, *outputs, self.body)))
 
     def _row(self, device, w, l, name) -> MosRow:
-        order = interleave(list(self.units))
-        diffusions, gates = unit_row(order, self.source, list(self.drains), [self.gate] * len(self.drains))
+        order, ends = centroid(list(self.units))
+        diffusions, gates = unit_row(order, self.source, list(self.drains), [self.gate] * len(self.drains), ends=ends)
         return MosRow(device, w, l, diffusions, gates, self.body, name=name, order=self.ports)

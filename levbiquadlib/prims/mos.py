@@ -301,6 +301,26 @@ def interleave(counts: list[int]) -> list[int]:
     return [s for s in slots if s is not None]
 
 
+def centroid(counts: list[int], argument: str = "ratio") -> tuple[list[int], int | None]:
+    """A common-centroid order of two-finger units, and the device split over both row ends.
+
+    One odd count sits in the middle. A second odd count has one unit split
+    into two half units, one finger at each end of the row with its drain on
+    the row's end, which leaves its other units even. Three or more odd counts
+    have no common centroid in one row.
+    """
+    odd = [i for i, c in enumerate(counts) if c % 2]
+    ends = None
+    if len(odd) > 1:
+        ends = odd[0]
+        counts = [c - (i == ends) for i, c in enumerate(counts)]
+        odd = odd[1:]
+    if len(odd) > 1:
+        listed = ":".join(str(c + (i == ends)) for i, c in enumerate(counts))
+        raise QuantityError(argument, f"{listed} units hold {len(odd) + 1} odd counts, which cannot share one "
+                                      f"centroid in a row (make all but two of them even)")
+    return interleave(counts), ends
+
 
 class RowPrimitive(Primitive):
     """A primitive drawn as one MosRow, which its _row(device, w, l, name) builds."""
@@ -315,21 +335,25 @@ class RowPrimitive(Primitive):
     def drawing(self):
         return self.row.drawing()
 
-def unit_row(order: list[int], source: str, drains: list[str], gates: list[str], dummies: bool = True):
+def unit_row(order: list[int], source: str, drains: list[str], gates: list[str], dummies: bool = True,
+             ends: int | None = None):
     """Diffusions and gates for two-finger units in the given order of devices.
 
     Unit of device d is source, gate d, drain d, gate d, source, and
     neighbouring units share their source. With dummies, a finger tied to
-    the source closes each end.
+    the source closes each end. A device given as `ends` has one finger at
+    each end of the row, with its drain outermost, and the dummies then
+    stand on islands of their own so that they stay on the source.
     """
-    diffusions, fingers = [source], []
-    if dummies:
-        diffusions.append(source)
-        fingers.append(source)
+    inner, fingers = [source], []
     for device in order:
         fingers += [gates[device], gates[device]]
-        diffusions += [drains[device], source]
-    if dummies:
-        fingers.append(source)
-        diffusions.append(source)
-    return diffusions, fingers
+        inner += [drains[device], source]
+    if ends is not None:
+        fingers = [gates[ends], *fingers, gates[ends]]
+        inner = [drains[ends], *inner, drains[ends]]
+    if not dummies:
+        return inner, fingers
+    if ends is None:
+        return [source, *inner, source], [source, *fingers, source]
+    return [source, source, *inner, source, source], [source, None, *fingers, None, source]

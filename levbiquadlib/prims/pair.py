@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from ..units import QuantityError, count
 from .base import cell_name, net_name, tag
-from .mos import MosRow, RowPrimitive, interleave, unit_row
+from .mos import MosRow, RowPrimitive, centroid, unit_row
 
 STYLES = ("centroid", "interdigitated")
 
@@ -27,22 +27,25 @@ def _finish(pair, row, prefix: str) -> None:
     object.__setattr__(pair, "name", cell_name(name))
 
 
-def _units(fingers: int, style: str) -> list[int]:
-    """The A (0) and B (1) units in drawing order, two fingers a unit."""
+def _units(fingers: int, style: str) -> tuple[list[int], int | None]:
+    """The A (0) and B (1) units in drawing order, two fingers a unit, and the device split over the ends."""
     units = fingers // 2
     if style == "centroid":
-        return interleave([units, units])
-    return [i % 2 for i in range(2 * units)]
+        return centroid([units, units], "fingers")
+    return [i % 2 for i in range(2 * units)], None
 
 
 @dataclass(frozen=True)
 class Pair(RowPrimitive):
     """Devices A and B with a common source, `fingers` fingers of width w a side.
 
-    Fingers come in units of two around a drain, so `fingers` is even. The
+    w is the finger width and l the gate length, both in um (a number, or a
+    string such as "0.5u"); device is a name of tech.DEVICES. Fingers come in
+    units of two around a drain, so `fingers` is even. The
     centroid style mirrors the units about the middle (ABBA for two units a
-    side), the interdigitated one alternates them. A dummy tied to the
-    common source closes each end.
+    side), the interdigitated one alternates them. With an odd number of
+    units a side, one unit of A is split into a finger at each end of the
+    row. A dummy tied to the common source closes each end.
     """
 
     device: str
@@ -67,12 +70,13 @@ class Pair(RowPrimitive):
             raise QuantityError("source", "the gates, drains and source must be five different nets")
         _finish(self, self._row(self.device, self.w, self.l, "pair"), "pair")
 
-    def _units(self) -> list[int]:
+    def _units(self) -> tuple[list[int], int | None]:
         return _units(self.fingers, self.style)
 
     def _row(self, device, w, l, name) -> MosRow:
-        diffusions, gates = unit_row(self._units(), self.source, [self.drain_a, self.drain_b],
-                                     [self.gate_a, self.gate_b])
+        order, ends = self._units()
+        diffusions, gates = unit_row(order, self.source, [self.drain_a, self.drain_b],
+                                     [self.gate_a, self.gate_b], ends=ends)
         return MosRow(device, w, l, diffusions, gates, self.body, name=name, order=self.ports)
 
     @property
@@ -94,7 +98,7 @@ class SplitPair(RowPrimitive):
     device: str
     w: float
     l: float
-    fingers: int = 2
+    fingers: int = 4
     style: str = "centroid"
     gate_a: str = "GA"
     gate_b: str = "GB"
@@ -119,7 +123,11 @@ class SplitPair(RowPrimitive):
         _finish(self, self._row(self.device, self.w, self.l, "split_pair"), "splitpair")
 
     def _units(self) -> list[int]:
-        return _units(self.fingers, self.style)
+        order, ends = _units(self.fingers, self.style)
+        if ends is not None:
+            raise QuantityError("fingers", f"{self.fingers} fingers a side make an odd number of units, which "
+                                           f"a pair on islands cannot centre (use a multiple of 4)")
+        return order
 
     def _row(self, device, w, l, name) -> MosRow:
         sources, drains, gates = (self.source_a, self.source_b), (self.drain_a, self.drain_b), (self.gate_a, self.gate_b)

@@ -86,6 +86,9 @@ def _outline(w: float, l: float, units: int) -> tuple[float, float]:
 class PolyResistor(Primitive):
     """`units` equal strips side by side, joined in series on met1 at alternating ends.
 
+    r is in ohm (a number, or a string such as "10k") and w, the strip width,
+    in um, one of the kit's xhigh_po widths.
+
     Strips are never bent, because a bend extracts longer than it is drawn.
     The strip length is worked out from the kit model, so the series value
     at tt is r. r0 is the bottom end of the first strip and r1 the free end

@@ -41,6 +41,9 @@ def _tap(value) -> str:
 class GuardRing(Primitive):
     """A closed tap ring around `box`, contacted all round up to a met1 ring.
 
+    box is (x0, y0, x1, y1) in um, and clearance the space in um from the box
+    to the tap's inner edge.
+
     A ptap ring sits in the substrate under psdm. An ntap ring sits under
     nsdm, with the n-well drawn over the ring and all it encloses. A met2
     bar over the bottom and the top side carries the net to a block.
@@ -148,9 +151,14 @@ class GuardRing(Primitive):
 class Guarded(Primitive):
     """A primitive inside a guard ring on its body net.
 
-    The tap follows the device: a ptap ring around NMOS, an ntap ring in
-    n-well around PMOS. When the body is also one of the primitive's nets
-    (a source rail), that net's tracks are carried out to the ring.
+    inner is a MOS primitive (a row, pair or mirror) or a PolyResistor, tap
+    is "ptap", "ntap" or None to follow the inner primitive, clearance is
+    the space in um from the inner bounding box to the ring's tap (0.30 at
+    least), and name is the cell name. The tap follows the device: a ptap
+    ring around NMOS and around a poly resistor, whose body is the
+    substrate, and an ntap ring in n-well around PMOS. When the body is
+    also one of the primitive's nets (a source rail), that net's tracks are
+    carried out to the ring.
     """
 
     inner: Primitive
@@ -159,13 +167,19 @@ class Guarded(Primitive):
     name: str | None = None
 
     def __post_init__(self):
+        from .res import PolyResistor
+
         set_ = object.__setattr__
-        if not isinstance(self.inner, Primitive) or not hasattr(self.inner, "body"):
-            raise QuantityError("inner", f"{self.inner!r} is not a primitive with a body net")
-        polarity = tech.device(self.inner.device).polarity
-        set_(self, "tap", _tap(self.tap or ("ptap" if polarity == "n" else "ntap")))
-        if (self.tap == "ntap") != (polarity == "p"):
-            raise QuantityError("tap", f"a {self.tap} ring does not suit {self.inner.device}")
+        if isinstance(self.inner, PolyResistor):
+            wanted, what = "ptap", "a poly resistor"
+        elif isinstance(self.inner, Primitive) and hasattr(self.inner, "body") and hasattr(self.inner, "device"):
+            polarity = tech.device(self.inner.device).polarity
+            wanted, what = ("ptap" if polarity == "n" else "ntap"), self.inner.device
+        else:
+            raise QuantityError("inner", f"{self.inner!r} is not a MOS primitive or a poly resistor")
+        set_(self, "tap", _tap(self.tap or wanted))
+        if self.tap != wanted:
+            raise QuantityError("tap", f"a {self.tap} ring does not suit {what}")
         set_(self, "clearance", snap_up(length_um(self.clearance, "clearance", lo=CLEARANCE)))
         set_(self, "name", cell_name(self.name or f"{self.inner.name}_{self.tap}"))
 
