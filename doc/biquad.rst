@@ -328,3 +328,14 @@ release as out of reach is decided at review. The integrating form, a
 block of its own, is the project's route to them. The VM highpass at
 100·f0 is −32 to −34 dB instead of 0 dB, because the followers have rolled
 off by 400 MHz.
+
+The temperature rows (q_temp and notch_temp, stretch) lost their −40 °C
+point when the DDCC's vnc generator was redrawn as two fingers a device of
+twice the length for a common centroid (run K1, tt at −40 °C). The vm bench's
+operating point there no longer converges by source stepping, and the
+transient that ngspice falls back on ends on a state with no bandpass,
+while the same deck's supply-ramp transient starts the filter and rings
+down by 55.2 dB. With the old one-finger generator the deck gives Q 0.944
+at −40 °C. The DDCC alone (ddcc_dc) settles at −40 °C with either
+generator, so we take it for the bench's operating point rather than the
+circuit, and the crossing runs of the specification at −40 °C will judge it.
