@@ -28,21 +28,12 @@ def test_corners_are_those_of_the_configuration():
 # the hand values against ngspice on the same netlists, with the benches of signoff/cells.toml
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_resistor_hand_value_matches_ngspice(netlists, corner):
-    res, cap = CORNERS[corner]
-    figures = spice.run((ROOT / "benches/cells/res.sp").read_text(), [str(netlists / "res.spice")], corner,
-                        limits=CONFIG)
-    hand = passives.hand_value(netlists / "res.spice", res, cap)
-    assert figures["r_kohm"] * 1e3 == pytest.approx(hand, rel=1e-3)
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_capacitor_hand_value_matches_ngspice(netlists, corner):
-    res, cap = CORNERS[corner]
-    figures = spice.run((ROOT / "benches/cells/mim.sp").read_text(), [str(netlists / "mim.spice")], corner,
-                        limits=CONFIG)
-    hand = passives.hand_value(netlists / "mim.spice", res, cap)
-    assert figures["c_pf"] * 1e-12 == pytest.approx(hand, rel=1e-3)
+@pytest.mark.parametrize("cell, figure, scale", [("res", "r_kohm", 1e3), ("mim", "c_pf", 1e-12)])
+def test_hand_value_matches_ngspice(netlists, corner, cell, figure, scale):
+    deck = (ROOT / f"benches/cells/{cell}.sp").read_text()
+    figures = spice.run(deck, [str(netlists / f"{cell}.spice")], corner, limits=CONFIG)
+    hand = passives.hand_value(netlists / f"{cell}.spice", *CORNERS[corner])
+    assert figures[figure] * scale == pytest.approx(hand, rel=1e-3)
 
 
 def test_corner_spread_has_the_kit_sense(netlists):
