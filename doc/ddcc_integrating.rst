@@ -237,8 +237,8 @@ bounding boxes, rings included, are these (µm²).
      - 1 742
      - 1 742
    * - NMOS sinks, mirror, tails and generators
-     - 1 254
-     - 1 482
+     - 1 396
+     - 1 625
    * - input pairs
      - 493
      - 493
@@ -246,13 +246,17 @@ bounding boxes, rings included, are these (µm²).
      - 1 326
      - 1 557
    * - fold sources
-     - 988
-     - 988
+     - 1 019
+     - 1 019
    * - cell (bounding box)
-     - 8 489
-     - 10 100
+     - 8 631
+     - 10 266
 
-About 30 % of each box is left between the regions of uneven width. The
+The NMOS and fold regions grew by 142 and 31 µm² when their bias rows were
+redrawn with a common centroid (the vnc generator on a line of its own, and
+split end units in the tail reference, the bias family and the first fold
+row), which took the cells from 8 489 and 10 100 µm². About 30 % of each box
+is left between the regions of uneven width. The
 resistor region is the largest, mostly node a's 4.39 MΩ DC path, which
 holds β at DC (dc_gain 200).
 
@@ -274,5 +278,5 @@ Known weaknesses
   (runs X2 of the integrating biquad document).
 * The X offset's sigma is 4.7 mV on the extracted cell against 3.5 mV on
   the schematic, which leaves about 3.2 sigma to row 6.
-* The cells are 8 489 and 10 100 µm², against the 5 000 to 5 500 µm² that
+* The cells are 8 631 and 10 266 µm², against the 5 000 to 5 500 µm² that
   the block's area row needs of each DDCC.
