@@ -252,7 +252,7 @@ bounding boxes, rings included, are these (µm²).
      - 8 631
      - 10 266
 
-The NMOS and fold regions grew by 142 and 31 µm² when their bias rows were
+The NMOS and fold regions grew by about 140 and 31 µm² when their bias rows were
 redrawn with a common centroid (the vnc generator on a line of its own, and
 split end units in the tail reference, the bias family and the first fold
 row), which took the cells from 8 489 and 10 100 µm². About 30 % of each box
