@@ -7,7 +7,7 @@ covers it. Runs S2 and S4, R3 and the runs of the DDCC on the schematic are
 described in the DDCC document, runs I1 and RI1 in the integrating DDCC
 document, runs P1 and P2 in the theory document, runs S5, S7, S8, A and R4
 in the biquad document, runs J1, B, G, T1 and X2 in the integrating
-biquad document, and runs C2 and K1 in the document on the primitives as
+biquad document, and runs C2, C3 and K1 in the document on the primitives as
 cells. "Not covered yet" means no test or
 run answers the finding so far.
 
@@ -338,7 +338,16 @@ run answers the finding so far.
        of it (run J1), inside its 20 minutes. .ci/run of the commit that
        added them, on a clean clone pinned to two cores, took 2 632 s in
        all: the paper form's spec check 1 427 s, still over its 20 minutes,
-       and the integrating form's 592 s.
+       and the integrating form's 592 s. With the cells' sign-off, the
+       geometry checks and the ring fault, .ci/run of the commit that added
+       them took 3 473 s on a clean clone pinned to two cores (run C3), close
+       to the hour. The paper form's spec check took 1 938 s of it, because
+       its vm run at tt and −40 °C, which no longer converges since the vnc
+       generator was redrawn, ran for 537 s at the end of the queue. The Y2
+       fault's 40 samples, run one at a time, took 285 s. Running the cells'
+       and the integrating form's sign-off beside the tests was tried and was
+       slower (past 57 minutes with the paper form's spec check still
+       running), so CI keeps one sign-off run at a time.
      - .ci/run time in each closing note.
    * - DR-25 DDCC1's lag and DDCC2's lag do not count alike
      - 5° of lag in each follower at the ss f0, cancelled by one lead of
