@@ -340,7 +340,7 @@ at −40 °C. The DDCC alone (ddcc_dc) settles at −40 °C with either
 generator, so we take it for the bench's operating point rather than the
 circuit, and the crossing runs of the specification at −40 °C will judge it.
 Letting ngspice's fallback transient ramp the supplies over 1 µs (optran)
-settled that deck when ngspice ran it by hand (Q 0.945), but in a signoff
+settled that deck when ngspice ran it outside signoff (Q 0.945), but in a signoff
 sim of the whole bench it lost tt and four Monte Carlo samples, so the bench
 is unchanged. The failing run also costs CI about 9 minutes at the end of
 the paper form's spec check.
