@@ -11,6 +11,7 @@ from pathlib import Path
 import gdstk
 
 from . import tech
+from .checks import GDS_HEADER
 from .geometry import Box, Drawing, rect, snap, snap_up
 from .prims.base import Primitive, cell_name, net_name
 from .prims.mim import MimArray
@@ -110,11 +111,10 @@ def read_top_cell(path: Path) -> gdstk.Cell:
         raise QuantityError("around", f"{path} is not a regular file")
     try:
         with open(path, "rb") as stream:
-            head = stream.read(4)
+            head = stream.read(len(GDS_HEADER))
     except OSError as error:
         raise QuantityError("around", f"{path} cannot be read ({error.strerror})") from None
-    # a GDS stream opens with its HEADER record, six bytes long
-    if head != b"\x00\x06\x00\x02":
+    if head != GDS_HEADER:
         raise QuantityError("around", f"{path} is not a GDS file")
     try:
         library = _quietly(lambda: gdstk.read_gds(str(path), unit=1e-6))
