@@ -288,7 +288,8 @@ def report(form: str = "paper") -> str:
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK_DECK = ROOT / "benches" / "integrating" / "vm.sp"
 BLOCK_CELLS = [ROOT / "netlists" / "ddcc_integrating.spice", ROOT / "netlists" / "ddcc_integrating_minus.spice"]
-STEP_MARK = "* the step on VA"
+# the AC part ends before the pin's own Q, which is printed under q as well
+AC_END = "* row 2 holds the bandpass at VOUT"
 
 
 @dataclass(frozen=True)
@@ -316,9 +317,9 @@ def block_g1(folder: Path, corner: str = "tt", length: float | None = None, lead
     if not 0 < length < strip:
         raise ProofError(f"R1's strips must be shorter than {strip} um, not {length}")
     text = BLOCK_DECK.read_text()
-    if STEP_MARK not in text:
-        raise ProofError(f"{BLOCK_DECK.name}: no '{STEP_MARK}' to end the AC part at")
-    deck = text.split(STEP_MARK)[0] + "\n".join([
+    if AC_END not in text:
+        raise ProofError(f"{BLOCK_DECK.name}: no '{AC_END}' to end the AC part at")
+    deck = text.split(AC_END)[0] + "\n".join([
         f"let r1_sim = -{strips}/real(ac1.i(vr1)[0])", "print r1_sim", ".endc", ".end", ""])
     resistor = block.resistors["R1"].name
     netlist = block.spice()

@@ -71,3 +71,10 @@ def test_committed_vm_bench_is_the_generated_one():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     assert (ROOT / "benches" / "vm.sp").read_text() == module.deck()
+
+
+def test_vm_holds_q_at_vout3_and_at_vout1():
+    text = (ROOT / "benches" / "vm.sp").read_text()
+    first, second = text.index("print f0 q "), text.index("let q = q_vout1\nprint q\n")
+    assert "let bandpass_db = db(ac1.v(vout3) + ac3.v(vout3))" in text[:first]
+    assert "let vout1_db = db(ac2.v(vout1))" in text[first:second]

@@ -71,6 +71,10 @@ def test_vm_prints_every_figure_of_the_specification():
     for figure in ("f0_err_pct", "q", "notch_db", "ring_atten_db", "ap_phase_deg", "vm_lp_db", "vm_bp_db",
                    "vm_hp_db", "vm_notch_db", "vm_ap_db", "tam_bp_us"):
         assert f"let {figure} =" in text or f"meas ac {figure} " in text, figure
+    # q of N1 first, then q of the bandpass at VOUT with VA alone
+    first, second = text.index("print f0 q "), text.index("let q = q_vout\nprint q\n")
+    assert "let bandpass_db = db(ac1.v(xb.n1))" in text[:first]
+    assert "let vout_db = db(ac4.v(vout))" in text[first:second]
     # 200 fF on VOUT and IOUT into VCM through a 0 V source
     assert "Cv vout vcm 200f" in text and "Vout iout vcm 0" in text
 

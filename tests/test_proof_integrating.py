@@ -120,9 +120,15 @@ def test_g1_step_must_shorten_r1(tmp_path):
         proof.block_g1(tmp_path, length=4.59)
 
 
-def test_g1_needs_the_vm_deck_s_step_mark(tmp_path, monkeypatch):
+def test_g1_needs_the_vm_deck_s_end_of_ac_mark(tmp_path, monkeypatch):
     deck = tmp_path / "vm.sp"
-    deck.write_text("* a deck without its transient\n.end\n")
+    deck.write_text("* a deck without the mark that ends its AC part\n.end\n")
     monkeypatch.setattr(proof, "BLOCK_DECK", deck)
     with pytest.raises(proof.ProofError, match="no '"):
         proof.block_g1(tmp_path)
+
+
+def test_g1_reads_q_at_n1_alone():
+    part = proof.BLOCK_DECK.read_text().split(proof.AC_END)[0]
+    assert "let bandpass_db = db(ac1.v(xb.n1))" in part
+    assert part.count("print f0 q ") == 1 and "let q = q_vout" not in part
