@@ -40,10 +40,16 @@ vdd outside 1.2 to 1.95 V, with the argument named.
 
 Runs quoted here:
 
-* run S8: ``signoff run signoff/biquad.toml`` with the biquad on the
-  schematic, at tt, ss and ff (ss with low and ff with high resistors and
-  capacitors) and 40 Monte Carlo samples at tt, 2026-12-25. CI makes the
-  same run.
+* run S9: ``signoff run signoff/biquad.toml`` with the biquad on the
+  schematic and the cells' schematic netlists, at tt, ss and ff (ss with
+  low and ff with high resistors and capacitors) and 40 Monte Carlo samples
+  at tt, 2026-12-26. CI makes the same run.
+* run S8: the same command before the cells' bias rows and vnc generator
+  were redrawn for the common centroid (the cells document), 2026-12-25.
+* run E1: the vm bench with the cells as extracted, at tt, ss and ff. It is
+  ``signoff sim`` of the vm bench with ``--schematic`` and a configuration
+  outside the repository that gives the cells the netlists that signoff
+  extracts from their layouts, 2026-12-26.
 * run S7: the same command with the cells of attempt A5 and the vm bench's
   step held to 2 ns for the first 2.5 µs.
 * run S5: the same command with the cells of the previous commit, before
@@ -117,31 +123,39 @@ The benches
 
 ``vm`` (written by benches/vm.py) and ``supply`` follow the definitions of
 the specification. Three AC analyses drive VIN1, VIN2 and VIN3 alone and
-every case is their sum. The f0 reference is eq. (10) on one replica strip
-and one replica capacitor unit in the same deck, each with mult of 10 000,
-so that the reference is nominal under Monte Carlo. ngspice drops m on the
-kit's resistor, whose body is a behavioural resistor, so the replicas do not
-use it. The operating point of the AC analyses starts from the DDCCs' node
-levels, and the step response starts from a 1 µs ramp of the supplies: a
-transient that takes its operating point directly landed on the kit's false
-branch with VOUT1 at 2.3 V. During the ramp the X outputs rise towards VDD
-before node a has charged, and the first stages slew back. With ngspice's
-10 ns step limit about one run in twenty jumped in one step from that
-slewing onto the kit's false branch of xhigh_po (node a of a DDCC at −0.6 to
-−0.9 V, held there), so the deck holds the step to 5 ns. Each of the five
-samples that had failed that way (24, 25, 26, 29 and 35, under the default
-and under tighter trtol or reltol) settles with it, rerun alone, and the
-run takes about a third longer. One sample of run S8 still jumped with it
-(see the results). The bandpass is read between 0.5 and 30 MHz,
-because the DDCCs' own loops peak near 80 MHz.
+every case is their sum. f0, Q and the notch come from the one-input case
+(VIN1 = VIN3): f0 and Q from the −3 dB points of the bandpass at VOUT3
+(eq. 5), and the notch at VOUT1 at that f0. Row 2 holds a second bandpass as
+well, the VM bandpass at VOUT1 with VIN2 alone (eq. 1), and the bench
+prints its Q under the same name. Its peak is climbed to from the f0 of
+VOUT3, because the DDCCs' own loops lift VOUT1 higher between 25 and 55 MHz
+than near f0. Where that band does not fall 3 dB on each side of its peak
+between 0.5 and 30 MHz, its Q prints as 0, which fails the row and leaves
+the run's other figures standing. The f0 reference is eq. (10) on one
+replica strip and one replica capacitor unit in the same deck, each with
+mult of 10 000, so that the reference is nominal under Monte Carlo. ngspice
+drops m on the kit's resistor, whose body is a behavioural resistor, so the
+replicas do not use it. The operating point of the AC analyses starts from
+the DDCCs' node levels, and the step response starts from a 1 µs ramp of
+the supplies: a transient that takes its operating point directly landed on
+the kit's false branch with VOUT1 at 2.3 V. During the ramp the X outputs
+rise towards VDD before node a has charged, and the first stages slew back.
+With ngspice's 10 ns step limit about one run in twenty jumped in one step
+from that slewing onto the kit's false branch of xhigh_po (node a of a DDCC
+at −0.6 to −0.9 V, held there), so the deck holds the step to 5 ns. Each of
+the five samples that had failed that way (24, 25, 26, 29 and 35, under the
+default and under tighter trtol or reltol) settles with it, rerun alone,
+and the run takes about a third longer. One sample of run S9 still left the
+supply with it (see the results). Both bandpasses are read between 0.5 and
+30 MHz, because the DDCCs' own loops peak near 80 MHz at VOUT3.
 
 Attempts
 --------
 
 Every attempt below changes the cells only, and each was run at the three
-corners (run A). The filter loop decides first: it oscillates near 32 MHz
-with the followers as first sized, and it settles only once the followers
-are slowed, which costs f0 and the notch.
+corners (run A), with Q read at VOUT3. The filter loop decides first: it
+oscillates near 32 MHz with the followers as first sized, and it settles
+only once the followers are slowed, which costs f0 and the notch.
 
 .. list-table:: Attempts on the schematic (run A)
    :header-rows: 1
@@ -240,7 +254,7 @@ built.
 Results
 -------
 
-.. list-table:: Rows on the schematic (run S8)
+.. list-table:: Rows on the schematic (run S9)
    :header-rows: 1
 
    * - row
@@ -249,18 +263,23 @@ Results
      - ff
      - limit
    * - 1 f0 against eq. (10)
-     - −13.9 %
-     - −26.1 %
+     - −14.0 %
+     - −26.3 %
      - −3.1 %
      - ±5 %
-   * - 2 Q
-     - 0.995
-     - 1.052
-     - 0.962
+   * - 2 Q, one-input bandpass at VOUT3
+     - 0.996
+     - 1.055
+     - 0.963
+     - 0.9 to 1.1
+   * - 2 Q, VM bandpass at VOUT1 (VIN2)
+     - 0.762
+     - no −3 dB band (0)
+     - 0.850
      - 0.9 to 1.1
    * - 3 supply
      - 251.4 µA
-     - 244.7 µA
+     - 244.8 µA
      - 258.7 µA
      - 300 µA
    * - 5 notch
@@ -270,16 +289,16 @@ Results
      - 25 dB
    * - stability
      - 56.1 dB
-     - 53.1 dB
-     - 54.6 dB
+     - 53.2 dB
+     - 55.5 dB
      - 40 dB
    * - allpass phase at f0 (stretch)
-     - −105.4°
-     - −84.6°
+     - −105.2°
+     - −84.3°
      - −124.7°
      - −190 to −170°
 
-.. list-table:: The Monte Carlo twins on the schematic (run S8, 40 samples at tt)
+.. list-table:: The Monte Carlo twins on the schematic (run S9, 40 samples at tt)
    :header-rows: 1
 
    * - row
@@ -287,36 +306,56 @@ Results
      - greatest
      - limit
    * - 1 f0 against the nominal eq. (10)
-     - −18.6 %
-     - −8.4 %
+     - −20.8 %
+     - −8.2 %
      - ±5 %
-   * - 2 Q
-     - 0.921
-     - 1.085
+   * - 2 Q, one-input bandpass at VOUT3
+     - 0.908
+     - 1.088
+     - 0.9 to 1.1
+   * - 2 Q, VM bandpass at VOUT1 (VIN2)
+     - no −3 dB band (0) in 5 samples
+     - 0.839
      - 0.9 to 1.1
    * - 3 supply
-     - 233.6 µA
-     - 270.8 µA
+     - 237.7 µA
+     - 273.2 µA
      - 300 µA
    * - 5 notch
      - 5.2 dB
-     - 7.3 dB
+     - 7.1 dB
      - 20 dB
    * - stability
-     - −100 dB (sample 40, see below)
-     - 56.6 dB
+     - −100 dB (sample 24, see below)
+     - 56.8 dB
      - 40 dB
 
-Rows 2 and 3 and the stability row are met on the schematic at the three
-corners, and rows 2 and 3 over Monte Carlo too. The stability twin is met
-by 39 of the 40 samples, which ring down by 53.8 dB or more. In sample 40
-the bench's supply ramp put the circuit on the kit's false branch of
-xhigh_po (VOUT2 at 2.33 V, above the supply, and node a of DDCC1 and DDCC3
-at −0.86 V). Rerun alone with a 2 ns step limit it starts cleanly and rings
+Row 3 and the stability row are met on the schematic at the three corners,
+and row 3 over Monte Carlo too. Row 2 is met at the one-input bandpass at
+VOUT3 at the corners and over Monte Carlo, but it fails at the VM bandpass
+at VOUT1 (VIN2 alone, eq. 1) at every corner and in every sample. At ss
+that response falls less than 3 dB past its peak near f0 and then rises
+again, so it has no −3 dB band. Its peak near f0 is 4.3 to 6.0 dB under the
+0 dB of eq. (1), and between 25 and 55 MHz it stands 3.4 to 11.1 dB higher
+than that peak, over the three corners with the cells as schematics and as
+extracted (the vm decks of runs S9 and E1 at the corners, rerun with that
+response written out). VIN2 enters at Y1 of DDCC1 and reaches N1 through
+DDCC1's follower into C1, and that follower is the slowed one of rows 1 and
+5, which lags at f0. We take the rise above about 20 MHz, where the DDCCs'
+loops run out of gain, for VIN2's direct path through C1 and the Z− copy;
+no bench isolates it yet. With the cells as extracted the VM bandpass gives
+Q 0.875 at tt and 0.909 at ff, and still no −3 dB band at ss (run E1).
+
+The stability twin is met by 39 of the 40 samples, which ring down by
+54.0 dB or more. The step of sample 24 is stopped with node a of DDCC3
+under −0.2 V, on the kit's false branch of xhigh_po. In run S8, before the
+cells' redraw, sample 40 did the same during the bench's supply ramp
+(VOUT2 at 2.33 V, above the supply, and node a of DDCC1 and DDCC3 at
+−0.86 V). Rerun alone with a 2 ns step limit it started cleanly and rang
 down by 55.6 dB, but that limit triples the run time of every vm run and
-would take CI past its budget, so the row stays open with this figure. The
-row of the project's own configuration that the start-up needs (DR-16) is
-not built yet, and it is the place where power-up itself will be judged.
+would take CI past its budget, so the row stays open. The row of the
+project's own configuration that the start-up needs (DR-16) is not built
+yet, and it is the place where power-up itself will be judged.
 
 Rows 1 and 5 have had the three recorded attempts that the procedure asks
 for (A3, A4 and A5 on f0, and A2, A4 and A5 on the notch, with the variants

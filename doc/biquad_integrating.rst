@@ -53,12 +53,20 @@ named.
 
 Runs quoted here:
 
-* run J1: ``signoff run signoff/biquad_integrating.toml`` with the block on
-  the schematic and the cells extracted, at tt, ss and ff (ss with low and
-  ff with high resistors and capacitors) and 40 Monte Carlo samples at tt,
-  2026-12-26, in the working tree pinned to two cores. It took 970 s, of
-  which the spec check took 832 s and the Y2 fault 138 s. CI makes the same
-  run.
+* run J2: ``signoff run signoff/biquad_integrating.toml`` at tt, ss and ff
+  (ss with low and ff with high resistors and capacitors) and 40 Monte
+  Carlo samples at tt, 2026-12-26. The block's benches run on its schematic
+  with the cells' schematic netlists, and the DDCC benches on the cells as
+  extracted. CI makes the same run.
+* run J1: the same command before the cells' bias rows and vnc generator
+  were redrawn for the common centroid (the cells document), in the working
+  tree pinned to two cores. It took 970 s, of which the spec check took
+  832 s and the Y2 fault 138 s.
+* run E2: the vm bench with the cells as extracted, at tt, ss and ff and
+  over 40 Monte Carlo samples at tt. It is ``signoff sim`` of the vm bench
+  with ``--schematic`` and a configuration outside the repository that
+  gives the cells the netlists that signoff extracts from their layouts,
+  2026-12-26.
 * run B: ``make attempts-integrating`` (benches/integrating/attempts.py),
   the vm and supply benches on the schematic with the committed cell
   netlists and the leads of each attempt, at tt, ss and ff; run G is the
@@ -87,7 +95,11 @@ VOUT with 200 fF to VCM and returns IOUT to VCM through a 0 V source.
   at VOUT at that f0. ``alter`` then drives VR as well, and ap_phase_deg is
   the allpass's continuous phase at VOUT at f0 less that at f0/100. Two more
   analyses drive VB alone and VA alone, and the five VM responses and the
-  TAM bandpass follow by routing. The f0 reference is 1/(2π·R·C) from one
+  TAM bandpass follow by routing. Row 2 holds the bandpass at VOUT, the pin,
+  with VA alone as well, and the bench prints its Q under the same name. Its
+  peak is climbed to from N1's f0, and a band that does not fall 3 dB on
+  each side of the peak between 0.5 and 30 MHz prints Q as 0, a fail that
+  leaves the run's other figures standing. The f0 reference is 1/(2π·R·C) from one
   replica strip and one replica MIM unit in the same deck, each with mult of
   10 000, so it is nominal under Monte Carlo. Last, a 10 mV step on VA at
   0.5 µs: ring_atten_db is the peak-to-peak from 0.2 to 0.5 µs after the
@@ -159,19 +171,19 @@ X2) as a point that keeps Q inside its row at all three corners, with about
 
 Each lead capacitor loads its follower. ddcc_ac measures DDCC1 and DDCC2 in
 their places with 50 fF of wiring and their lead capacitor on X. On the
-extracted cells DDCC2 keeps 47.2 to 48.5° with 375 fF, but DDCC1 falls to
-38.0 to 41.3° with 750 fF (run J1), under the 45° of its row. The margin
+extracted cells DDCC2 keeps 48.7 to 50.3° with 375 fF, but DDCC1 falls to
+39.8 to 43.4° with 750 fF (run J2), under the 45° of its row. The margin
 of DDCC1 falls by about 2° for each 100 fF (runs X2), so a lead that keeps
 45° is about 350 fF, and with 350 fF on each side Q is 1.05, 1.21 and 0.98
 at tt, ss and ff and the notch 22.4, 12.6 and 29.4 dB (runs X2). The block
 keeps the larger lead, which holds rows 1 and 2 on the schematic, and the
 margin row of DDCC1 stays open. The block's own ring-down settles by 53.7 dB
-or more at every corner and in every Monte Carlo sample with it (run J1).
+or more at every corner and in every Monte Carlo sample with it (run J2).
 
 Results
 -------
 
-.. list-table:: The block on the schematic (run J1)
+.. list-table:: The block on the schematic (run J2)
    :header-rows: 1
 
    * - row
@@ -181,43 +193,49 @@ Results
      - Monte Carlo (40 at tt)
      - bar
    * - 1 f0 error
-     - −2.69 %
-     - −1.42 %
-     - −3.88 %
-     - −14.6 to +10.9 %, 21 outside
+     - −2.65 %
+     - −1.39 %
+     - −3.85 %
+     - −13.2 to +15.5 %, 19 outside
      - ±5 %
-   * - 2 Q
-     - 0.968
-     - 1.085
-     - 0.917
-     - 0.834 to 1.097, 4 outside
+   * - 2 Q at N1
+     - 0.969
+     - 1.088
+     - 0.918
+     - 0.848 to 1.069, 5 outside
+     - 0.9 to 1.1
+   * - 2 Q at VOUT (VA alone)
+     - 0.977
+     - 1.101
+     - 0.923
+     - 0.859 to 1.075, 5 outside
      - 0.9 to 1.1
    * - 3 supply
-     - 234.2 µA
+     - 234.3 µA
      - 231.2 µA
      - 237.5 µA
-     - 226.2 to 241.8 µA
+     - 228.3 to 241.4 µA
      - 300 µA
    * - 5 notch
-     - 25.9 dB
-     - 18.4 dB
-     - 19.2 dB
-     - 23.7 to 47.1 dB
+     - 26.0 dB
+     - 18.1 dB
+     - 19.3 dB
+     - 24.7 to 36.7 dB
      - 25 dB, 20 dB
    * - stability
      - 60.0 dB
      - 53.7 dB
      - 57.0 dB
-     - 56.2 to 62.2 dB
+     - 56.1 to 61.8 dB
      - 40 dB
    * - start-up
-     - 0.0004 mV
      - 0.00004 mV
      - 0.00006 mV
+     - 0.00005 mV
      -
      - 10 mV
 
-.. list-table:: VM responses at VOUT and the TAM bandpass (run J1)
+.. list-table:: VM responses at VOUT and the TAM bandpass (run J2)
    :header-rows: 1
 
    * - response
@@ -228,39 +246,39 @@ Results
      - ideal
    * - lowpass (VB)
      - f0/100
-     - −0.10 dB
+     - −0.11 dB
      - −0.12 dB
      - −0.09 dB
      - 0 dB
    * - bandpass (VA)
      - f0
-     - −0.36 dB
-     - +0.69 dB
-     - −0.92 dB
+     - −0.35 dB
+     - +0.71 dB
+     - −0.91 dB
      - 0 dB
    * - highpass (VA, VB, VE)
      - 10·f0
-     - +0.61 dB
-     - −0.34 dB
-     - +0.11 dB
+     - +0.63 dB
+     - −0.39 dB
+     - +0.16 dB
      - −0.04 dB
    * - notch (VA, VE)
      - f0
-     - −26.0 dB
-     - −18.5 dB
-     - −19.3 dB
+     - −26.1 dB
+     - −18.2 dB
+     - −19.4 dB
      -
    * - allpass (VA, VR, VE)
      - f0
-     - −0.60 dB, −183.9°
-     - +1.50 dB, −193.8°
-     - −1.83 dB, −177.1°
+     - −0.58 dB, −184.0°
+     - +1.54 dB, −194.0°
+     - −1.82 dB, −177.2°
      - 0 dB, −180°
    * - TAM bandpass at IOUT
      - f0
-     - 96.5 µS
-     - 128.0 µS
-     - 78.7 µS
+     - 96.6 µS
+     - 128.3 µS
+     - 78.8 µS
      - 1/R3
 
 The TAM figure follows R3, which is 8.5 kΩ at ss and 11.5 kΩ at ff. The
@@ -276,6 +294,20 @@ goes as √(α1α2) and Q as √(α2/α1), which gives about 5 % of sigma on eac
 Sinks of 1/1 µm (the sizing code's ``ws`` and ``ls``) took the sigma to
 1.3 % (Z+) and 5.3 % (Z−), but cost DDCC1 about 15° of margin at the same
 node-a capacitor (runs X2), so the cells were left as signed off.
+
+Row 2 is read in two places: at N1, where the bench also reads f0 and the
+notch, and at VOUT, the pin, with VA alone. At ss both sit near the top bar
+on the schematic, and the pin reads higher than N1 (1.101 against 1.088),
+so the row fails there. The lead capacitors were chosen on the schematic,
+and the cells as extracted lag more at f0. With them Q at ss is 1.118 at
+N1 and 1.124 at VOUT, while tt and ff stay inside (0.978 and 0.924 at N1,
+run E2). Row 5's Monte Carlo twin is met on the schematic, but not with
+the cells as extracted: two of the 40 samples of run E2 fall under 20 dB
+at N1's f0 (19.5 and 19.8 dB), the first with its f0 17.8 % above eq. (10)
+from the spread of α described above. The extracted netlists draw other
+mismatch than the schematic's, so the two runs do not pair sample by
+sample. The extracted cells also take the notch at the corners to 25.5,
+11.6 and 21.8 dB at tt, ss and ff (run E2).
 
 The model against the transistors
 ---------------------------------
@@ -386,13 +418,17 @@ Known weaknesses
 ----------------
 
 * Rows 1 and 2 fail over Monte Carlo through the spread of α (see Results).
+* With the DDCC cells as extracted, Q at ss is over 1.1 at N1 and at VOUT,
+  so row 2 already fails before the layout, and VOUT, the pin, reads higher
+  than N1 at ss (see Results).
+* Row 5's Monte Carlo twin fails with the cells as extracted (see Results).
 * G1's sensitivity on the block is 0.585 % for 1 % with the lead capacitors
   (run T2).
 * The notch fails at ss and ff (attempts above), and DDCC1's margin row
   fails with the lead capacitor that holds Q.
 * The phase budget of the integrating form, leads and lags under 2.5° at
-  f0, is not met. DDCC1 nets +2.5° and DDCC2 −1.9° at 4.0 MHz on the
-  extracted cells with their lead capacitors (run J1), and the lag at f0
+  f0, is not met. DDCC1 nets +2.5° and DDCC2 −3.0° at 4.0 MHz on the
+  extracted cells with their lead capacitors at tt (run J2), and the lag at f0
   moves by several degrees from ss to ff.
 * The class-A X stages carry 18 µA, and the allpass at 200 mVpp asks about
   20 µA of X1 and X2 at f0 (the integrating DDCC document).

@@ -5,11 +5,11 @@ The findings of the design review of the biquad plan and of its later
 reviews, with what the project did about each and the test or run that
 covers it. Runs S2 and S4, R3 and the runs of the DDCC on the schematic are
 described in the DDCC document, runs I1 and RI1 in the integrating DDCC
-document, runs P1 and P2 in the theory document, runs S5, S7, S8, A and R4
-in the biquad document, runs J1, B, G, T1 and X2 in the integrating
-biquad document, and runs C2, C3 and K1 in the document on the primitives as
-cells. "Not covered yet" means no test or
-run answers the finding so far.
+document, runs P1 and P2 in the theory document, runs S5, S7, S8, S9, E1, A
+and R4 in the biquad document, runs J1, J2, E2, B, G, T1 and X2 in the
+integrating biquad document, and runs C2, C3 and K1 in the document on the
+primitives as cells. "Not covered yet" means no test or run answers the
+finding so far.
 
 .. list-table::
    :header-rows: 1
@@ -244,8 +244,8 @@ run answers the finding so far.
        DDCC2 made stable the filter loop still oscillated near 32 MHz
        (attempt A1). Node a's resistor cut from 37 to 11.5 kΩ in DDCC1 and
        DDCC3 slows the followers until the loop settles, and knob C (Z
-       stages at 0.75 and 0.5) brings Q back. The step then rings down by
-       53 dB or more at every corner (run S8). The cost is the lag at f0,
+       stages at 0.75 and 0.5) brings Q at VOUT3 back. The step then rings
+       down by 53 dB or more at every corner (run S8). The cost is the lag at f0,
        so f0 is 3 to 26 % low and the notch 5 to 7 dB. Three recorded
        attempts on each of rows 1 and 5 are in the biquad document.
      - Rows stability and stability_mc (vm bench) in every sign-off run;
@@ -356,8 +356,8 @@ run answers the finding so far.
      - Each integrator has a lead of its own (knob L): 700 fF across R1
        and 325 fF across R2, set on the schematic. With them DDCC1 nets
        +2.5° and DDCC2 −1.9° at 4.0 MHz (run J1), and f0 is within −3.9 to
-       −1.4 % and Q 0.917 to 1.085 at the corners. The lag at f0 spreads
-       over the corners, so no single lead holds the notch at ss and ff
+       −1.4 % and Q at N1 0.917 to 1.085 at the corners. The lag at f0
+       spreads over the corners, so no single lead holds the notch at ss and ff
        (18.4 and 19.2 dB), and attempts B1 to B4 with the leads and node a
        changed left it open (integrating biquad document).
      - Rows f0_error, q and notch of the integrating form on the
