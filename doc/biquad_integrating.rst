@@ -93,17 +93,18 @@ VOUT with 200 fF to VCM and returns IOUT to VCM through a 0 V source.
   analysis: f0 = √(f_lo·f_hi) and Q = f0/(f_hi − f_lo) come from the −3 dB
   points of the bandpass at N1, and the notch is |H(f0/100)| over |H(f0)|
   at VOUT at that f0. ``alter`` then drives VR as well, and ap_phase_deg is
-  the allpass's continuous phase at VOUT at f0 less that at f0/100. Two more
-  analyses drive VB alone and VA alone, and the five VM responses and the
-  TAM bandpass follow by routing. Row 2 holds the bandpass at VOUT, the pin,
-  with VA alone as well, and the bench prints its Q under the same name. Its
-  peak is climbed to from N1's f0, and a band that does not fall 3 dB on
-  each side of the peak between 0.5 and 30 MHz prints Q as 0, a fail that
-  leaves the run's other figures standing. The f0 reference is 1/(2π·R·C) from one
-  replica strip and one replica MIM unit in the same deck, each with mult of
-  10 000, so it is nominal under Monte Carlo. Last, a 10 mV step on VA at
-  0.5 µs: ring_atten_db is the peak-to-peak from 0.2 to 0.5 µs after the
-  step over that from 2.5 to 3 µs, the lesser of VOUT and IOUT.
+  the allpass's continuous phase at VOUT at f0 less that at f0/100. Two
+  more analyses drive VB alone and VA alone, and the five VM responses and
+  the TAM bandpass follow by routing. Row 2 holds the bandpass at VOUT, the
+  pin, with VA alone as well, and the bench prints its Q under the same
+  name. Its peak is climbed to from N1's f0, and a band that does not fall
+  3 dB on each side of the peak between 0.5 and 30 MHz prints Q as 0, a
+  fail that leaves the run's other figures standing. The f0 reference is
+  1/(2π·R·C) from one replica strip and one replica MIM unit in the same
+  deck, each with mult of 10 000, so it is nominal under Monte Carlo. Last,
+  a 10 mV step on VA at 0.5 µs: ring_atten_db is the peak-to-peak from 0.2
+  to 0.5 µs after the step over that from 2.5 to 3 µs, the lesser of VOUT
+  and IOUT.
 * ``supply`` is the operating-point current out of VDD with the inputs at
   VCM, IBIAS included.
 * ``startup`` is a row of the project's own configuration. VDD and IBIAS
@@ -138,8 +139,8 @@ A MIM across R1 (Cp1) and one across R2 (Cp2) give each integrator a lead
 of Cp/C at f0 at every corner (knob L). A lead cancels the lag at one
 corner only. The block uses Cp1 = 700 fF (three units) and Cp2 = 325 fF
 (one unit), chosen on the schematic from a finer grid than run G's (runs
-X2) as a point that keeps Q inside its row at all three corners, with about
-1.5 % to spare at either end, and 25 dB at tt.
+X2) as a point that keeps Q at N1 inside its row at all three corners, with
+about 1.5 % to spare at either end, and 25 dB at tt.
 
 .. list-table:: Knob L, a part of run G
    :header-rows: 1
@@ -172,13 +173,14 @@ X2) as a point that keeps Q inside its row at all three corners, with about
 Each lead capacitor loads its follower. ddcc_ac measures DDCC1 and DDCC2 in
 their places with 50 fF of wiring and their lead capacitor on X. On the
 extracted cells DDCC2 keeps 48.7 to 50.3° with 375 fF, but DDCC1 falls to
-39.8 to 43.4° with 750 fF (run J2), under the 45° of its row. The margin
-of DDCC1 falls by about 2° for each 100 fF (runs X2), so a lead that keeps
-45° is about 350 fF, and with 350 fF on each side Q is 1.05, 1.21 and 0.98
-at tt, ss and ff and the notch 22.4, 12.6 and 29.4 dB (runs X2). The block
-keeps the larger lead, which holds rows 1 and 2 on the schematic, and the
-margin row of DDCC1 stays open. The block's own ring-down settles by 53.7 dB
-or more at every corner and in every Monte Carlo sample with it (run J2).
+39.8 to 43.4° with 750 fF (run J2), under the 45° of its row. The margin of
+DDCC1 falls by about 2° for each 100 fF (runs X2), so a lead that keeps 45°
+is about 350 fF, and with 350 fF on each side Q is 1.05, 1.21 and 0.98 at
+tt, ss and ff and the notch 22.4, 12.6 and 29.4 dB (runs X2). The block
+keeps the larger lead, which holds row 1 and row 2 at N1 on the schematic,
+and the margin row of DDCC1 stays open. The block's own ring-down settles
+by 53.7 dB or more at every corner and in every Monte Carlo sample with it
+(run J2).
 
 Results
 -------
