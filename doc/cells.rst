@@ -157,4 +157,5 @@ Run C2 is ``signoff run signoff/cells.toml`` on the cells of ``make cells``,
 and run K1 is ``signoff run signoff/biquad.toml`` on the DDCC cells with the
 redrawn bias rows, both on this machine with eight cores. Run C3 is .ci/run
 on a clean clone of the commit that added the cells' sign-off, pinned to two
-cores with taskset.
+cores with taskset, and run C4 the same on the commit that printed Q at the
+pins of both biquads.

@@ -7,8 +7,8 @@ covers it. Runs S2 and S4, R3 and the runs of the DDCC on the schematic are
 described in the DDCC document, runs I1 and RI1 in the integrating DDCC
 document, runs P1 and P2 in the theory document, runs S5, S7, S8, S9, E1, A
 and R4 in the biquad document, runs J1, J2, E2, B, G, T1 and X2 in the
-integrating biquad document, and runs C2, C3 and K1 in the document on the
-primitives as cells. "Not covered yet" means no test or run answers the
+integrating biquad document, and runs C2, C3, C4 and K1 in the document on
+the primitives as cells. "Not covered yet" means no test or run answers the
 finding so far.
 
 .. list-table::
@@ -347,7 +347,11 @@ finding so far.
        fault's 40 samples, run one at a time, took 285 s. Running the cells'
        and the integrating form's sign-off beside the tests was tried and was
        slower (past 57 minutes with the paper form's spec check still
-       running), so CI keeps one sign-off run at a time.
+       running), so CI keeps one sign-off run at a time. With Q printed at
+       the pins as well, .ci/run took 4 317 s pinned to two cores (run C4),
+       over the hour: the paper form's spec check 2 465 s and its faults
+       348 s. The tt vm deck, run alone by ngspice on one core, took 70.1 s
+       before that change and 70.5 s after it.
      - .ci/run time in each closing note.
    * - DR-25 DDCC1's lag and DDCC2's lag do not count alike
      - 5° of lag in each follower at the ss f0, cancelled by one lead of
